@@ -3,20 +3,36 @@
 # ============================================================================
 
 SIGNOFF  ?= signoff
+OPENVAF  ?= openvaf
 TCLSH    ?= tclsh
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test signoff check clean
+.PHONY: all osdi patterns read test signoff check clean
 
-all:
+all: osdi
+
+# ----------------------------------------------------------------------------
+# Breakdown spot model
+# ----------------------------------------------------------------------------
+osdi: build/osdi/spot.osdi
+
+build/osdi/spot.osdi: models/puf_spot.va
+	mkdir -p build/osdi
+	$(OPENVAF) $< -o $@
+
+# ----------------------------------------------------------------------------
+# Spot patterns, generated and committed
+# ----------------------------------------------------------------------------
+patterns:
+	$(TCLSH) tests/cases/make_patterns.tcl
 
 # ----------------------------------------------------------------------------
 # Project tests, then sign-off of every configuration
 # ----------------------------------------------------------------------------
-test:
+test: osdi
 	$(TCLSH) tests/all.tcl
 
-signoff:
+signoff: osdi
 	@for config in $(CONFIGS); do \
 	    echo "== $(SIGNOFF) run $$config"; \
 	    $(SIGNOFF) run $$config || exit 1; \
