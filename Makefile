@@ -7,7 +7,7 @@ OPENVAF  ?= openvaf
 TCLSH    ?= tclsh
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all osdi patterns read test signoff check clean
+.PHONY: all osdi patterns read record-wordline-open test signoff check clean
 
 all: osdi
 
@@ -25,6 +25,23 @@ build/osdi/spot.osdi: models/puf_spot.va
 # ----------------------------------------------------------------------------
 patterns:
 	$(TCLSH) tests/cases/make_patterns.tcl
+
+# ----------------------------------------------------------------------------
+# Main job: the column reads the default pattern at typical
+# ----------------------------------------------------------------------------
+read: osdi
+	$(SIGNOFF) sim signoff/wisbit.toml column_read --corner tt
+
+# ----------------------------------------------------------------------------
+# Recorded run: word line held open after DONE, on a patched copy
+# ----------------------------------------------------------------------------
+record-wordline-open: osdi
+	rm -rf build/wordline_open
+	mkdir -p build/wordline_open
+	tar --exclude=./build -cf - . | tar -xf - -C build/wordline_open
+	cd build/wordline_open && patch -p1 < tests/cases/wordline_held_open.patch
+	cd build/wordline_open && $(MAKE) osdi && \
+	    $(SIGNOFF) sim signoff/wisbit.toml column_read --corner tt
 
 # ----------------------------------------------------------------------------
 # Project tests, then sign-off of every configuration

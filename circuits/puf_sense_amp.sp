@@ -44,9 +44,10 @@ xswr    VR     WLEN   mirr  VSS  sg13_lv_nmos w=0.30u l=0.13u
 * ----------------------------------------------------------------------------
 * Race nodes
 * ----------------------------------------------------------------------------
-* 50 fF each makes the zero-difference race t0 near 1.1 us at tt
-xcvl    VL     VSS    cap_cmim w=5.75u l=5.75u
-xcvr    VR     VSS    cap_cmim w=5.75u l=5.75u
+* 70 fF each makes the zero-difference race t0 near 0.75 us at tt and keeps
+* the weak race at three line time constants at ss_cold
+xcvl    VL     VSS    cap_cmim w=6.80u l=6.80u
+xcvr    VR     VSS    cap_cmim w=6.80u l=6.80u
 
 xprel   VL     clkb   VDD   VDD  sg13_lv_pmos w=0.50u l=0.13u
 xprer   VR     clkb   VDD   VDD  sg13_lv_pmos w=0.50u l=0.13u
@@ -67,12 +68,13 @@ xptail  ptail  enb    VDD   VDD  sg13_lv_pmos w=1.00u l=0.13u
 * ----------------------------------------------------------------------------
 * Decision detector
 * ----------------------------------------------------------------------------
-* either race node falling past a PMOS threshold lifts EN against a 4 nA sink;
-* the series device cuts the detector off in reset
+* Either race node falling past a PMOS threshold lifts EN against a 4 nA sink.
+* The series device cuts the detector off in reset. The sink is the hv unit of
+* the IREF diode, since an lv device on VBN carried about 1 uA.
 xdetr   dets   clkbuf VDD   VDD  sg13_lv_pmos w=0.50u l=0.13u
 xdetl   EN     VL     dets  VDD  sg13_lv_pmos w=0.30u l=0.50u
 xdetrr  EN     VR     dets  VDD  sg13_lv_pmos w=0.30u l=0.50u
-xdsink  EN     VBN    VSS   VSS  sg13_lv_nmos w=0.50u l=10u
+xdsink  EN     VBN    VSS   VSS  sg13_hv_nmos w=1.00u l=10u   $ one 4 nA unit of the IREF mirror
 xdrst   EN     clkbuf VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u
 
 xdon1n  enb    EN     VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u

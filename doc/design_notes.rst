@@ -31,6 +31,19 @@ PMOS tail switch driven by the inverted EN now keeps the whole latch off until
 the detector fires. t0 at fs_cold fell to 1.13 us, and the worst corner is
 ss_cold at 1.51 us (signoff sim of sa_read, schematic).
 
+1.3 Detector sink drew 1 uA after every decision
+------------------------------------------------
+
+The 4 nA sink that holds EN low was drawn as an lv NMOS on VBN. VBN is set by
+the hv NMOS diode of the IREF mirror, so the lv device ran far above its
+threshold and carried about 0.95 uA from DONE until CLK rose. The short
+bench spent 2.7 pJ a cycle at tt, and the first column run printed 2.7 pJ a
+read. The sink is now one hv unit of the IREF mirror, and the short bench
+spends 0.39 pJ a cycle. With the lower trip current the detector fires
+earlier, so the race loads were raised from 50 fF to 70 fF to keep the weak
+race at three line time constants at ss_cold. t0 is then 0.73 us at tt and
+1.29 us at ss_cold (signoff sim of sa_read, schematic).
+
 2 Bias
 ======
 
@@ -60,21 +73,73 @@ This case is still open and is listed in signoff/pending.
 3.1 Breakdown spot at zero bias
 -------------------------------
 
-The spot's shot-noise term used abs() of its current. Unselected cells sit at
-zero spot bias, and transients failed with "timestep too small" on the gate
-node of such a cell. The magnitude is now sqrt(i² + 1e-36 A²), which is
+The spot's shot-noise term used abs() of its current. The short bench failed
+with "timestep too small" on its first read with the dummy spot at zero
+current, and ran once the magnitude became sqrt(i² + 1e-36 A²), which is
 smooth at zero.
 
-3.2 Newton overflow in the spot law
------------------------------------
+3.2 Exponential law far above the read bias
+-------------------------------------------
 
-Transients of the column still failed on the gate node of cell 0 at
-different times with different tolerances. Newton trial points far above the
-read bias overflowed the exponential law. Above an exponent of 12 (2.4 V of
-oxide bias) the law now continues along its tangent, which no read reaches.
+The short bench still failed at fs_cold on the BLB weak read. Newton trial
+points far above the read bias can overflow the plain exponential, so above
+an exponent of 12 (2.4 V of oxide bias, which no read reaches) the law now
+continues along its tangent. The short bench then ran at all five corners.
+The column failures of note 3.4 have another cause.
 
 3.3 Tolerances for nanoampere currents
 --------------------------------------
 
 ngspice's default abstol of 1 pA is a large share of a 0.5 nA trim step. The
 configuration sets abstol to 10 fA and vntol to 0.1 uV for every run.
+
+3.4 Column transient stopped at the latch decision
+--------------------------------------------------
+
+With second-order gear the column transient stopped with "timestep too
+small" at 10 to 60 us, always naming the gate node of the first spot in the
+netlist. Reversing the order of the spots moved the name to the new first
+one, and spots written as B-sources failed in the same way, so neither the
+spot model nor one cell is the cause. A dump of the failing run showed the
+step collapsing as EN began to rise and the latch snapped. An added 1 fF per
+gate node, a 1 pS or 100 pS shunt across each spot, itl4 = 100, trap
+integration and reltol = 1e-3 all failed within 20 us. trtol = 1 ran one
+column at tt but failed once the bench started from a supply ramp. First-order
+integration (maxord = 1) ran the whole column at tt with the same bits and
+an energy within 0.5 % of the trtol = 1 run, at about 56,000 time points and
+9.4 minutes, which exceeds the 6-minute budget of a column read.
+
+3.5 Comparisons in ngspice control blocks
+-----------------------------------------
+
+In a .control block, `let got = vd > vhalf` redirects the output of
+`let got = vd` to a file named vhalf, so every read printed the raw DOUT
+voltage. The benches compare with gt, lt, ge, le and ne.
+
+3.6 Operating point of the column
+---------------------------------
+
+A .ic on the SR latch made the operating point of the whole column fail, and
+with .nodeset instead the operating point at ss_cold still failed after gmin
+and source stepping. The column bench now starts from zero with uic and ramps
+the supply up in 1 us, and IREF starts at 1 us. This is the power-up that the
+four warm-up reads are there for. The short bench keeps its operating point
+and its .ic, which converge.
+
+3.7 Measures that found the next read
+-------------------------------------
+
+The weak-read measures search forward from the start of the read, and a read
+without DONE found the DONE edge of the following read. The stand-in test of
+column_read caught it. Every edge of a weak read must now fall inside its own
+cycle, or the bench stops with an error.
+
+3.8 Decoder leakage figure
+--------------------------
+
+The decoder bench took its leakage as the average supply current over two
+quiet supply periods. The square wave's charge residue in that window was
+larger than the 0.4 nA of leakage, and with first-order integration the
+average came out at -0.2 nA at tt. The bench no longer prints a leakage
+figure, and the static energy of the quiet window is still taken off the
+switching energy.

@@ -1,0 +1,150 @@
+=============================
+wisbit design review findings
+=============================
+
+The architecture of the read column was reviewed before design work started,
+in three rounds. Each round worked concrete failing cases through the plan and
+the architecture was changed to remove them. The table below keeps the project's
+own record of each finding, the fix that the design carries, and the test or
+run that covers it. A finding whose test or run does not exist yet is marked
+open, and the missing part is listed in signoff/pending.
+
+1 Findings
+==========
+
+Table 1 lists the findings in the order in which they were raised.
+
+.. list-table:: Table 1. Review findings and their coverage
+   :header-rows: 1
+   :widths: 6 10 34 25 25
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix in the design
+     - Test or run that covers it
+   * - DR1
+     - serious
+     - The latch race ended in about 0.13 us, before a weak bit line had
+       moved, so the weak cell counted at a fraction of its current.
+     - Matched 50 fF MIM loads on VL and VR. The latch stays off until the
+       detector fires, so the race integrates the mirror currents.
+     - sa_read at every corner prints t0 and the line time constant, and the
+       project's row sa_race_time holds t0 inside the sense phase. column_read
+       prints the weak reads at every corner. The offset rows over mismatch
+       (sa_offset) are open.
+   * - DR2
+     - serious
+     - Equalised bit lines let IB mismatch and the trim reach the mirrors at
+       a fraction of their weight.
+     - No equaliser. Each line rests on its own diode at IB plus its trim.
+     - Open: offset_pretrim and offset_residual need sa_offset.
+   * - DR3
+     - serious
+     - The trim search read 25 times a sample and broke the CI time budget.
+     - Outward code steps from 0, reads that stop at DONE plus 50 ns.
+     - Open: sa_offset is not built.
+   * - DR4
+     - serious as written
+     - A fixed BLB current against binary BL branches made the trim steps
+       non-monotonic through the mirror gain errors.
+     - Sign and magnitude steering in puf_trim_dac, so every step moves one
+       line.
+     - Open: the trim transfer bench over all 16 codes is not built.
+   * - DR5
+     - moderate
+     - A read that never decided left DOUT at the previous bit and passed.
+     - DONE is sampled with DOUT, and a read without DONE is wrong.
+     - column_read counts reads without DONE as wrong and prints
+       undecided_reads. The planted circuit fault that stops the latch must
+       fail read_typical. The sequencer bench is open.
+   * - DR6
+     - moderate
+     - The energy budget missed the mirror outputs, the VBP branch and the
+       recharge of VL and VR.
+     - Mirror outputs are switched off by WLEN in reset and after DONE.
+     - column_read prints energy_pj at tt with its bias and dynamic parts.
+   * - DR7
+     - moderate
+     - The column holds about 480 PSP devices, not 370, so each run costs
+       more.
+     - The column transient is budgeted at 6 minutes a corner.
+     - The CI log records the run time of column_read at each corner.
+   * - DR8
+     - minor
+     - The read time table put settling and race in series, and the error
+       margin was added up wrongly.
+     - The read is one race from the word line's edge.
+     - column_read prints weak_read_time_ns at ss_cold. The offset mean from
+       sa_offset is open.
+   * - DR9
+     - moderate
+     - Lines start at 0 V at power-up, so the first reads after power-up or a
+       trim change would be wrong.
+     - Four discarded dummy reads start every key read.
+     - column_read starts IREF at 10 ns and reads the dummy four times before
+       the pattern. The sequencer bench is open.
+   * - DR10
+     - serious
+     - The binding read rows were never run on the extracted sense amplifier
+       and trim DAC.
+     - Both blocks get layout keys once drawn, so signoff simulates their
+       extractions in column_read and weak_read.
+     - Open: neither block is drawn yet. Every column_read figure is a
+       schematic figure and says so.
+   * - DR11
+     - serious
+     - Energy taken at the VDD pin alone missed the cell current, which
+       enters through VPUF.
+     - Three zero-volt sources after the decoupling, into VDD, into VPUF and
+       into the IREF source, summed and integrated with the pin voltage.
+     - column_read.energy_pj at tt, with the three parts printed. The run
+       with the word line held open after DONE is recorded in section 2.
+   * - DR12
+     - moderate
+     - IREF was counted twice, once in the VDD pin and once in its own
+       source.
+     - The IREF source is fed from the supplied node through its own
+       zero-volt source into the IREF pin.
+     - column_read prints energy_vdd_pj, energy_vpuf_pj and energy_iref_pj.
+   * - DR13
+     - moderate
+     - The energy window could take in power-up and the warm-up reads.
+     - The window runs from the CLK rise of the first pattern read to the
+       CLK rise after the 32nd, 800 square-wave periods, divided by 32.
+     - column_read.energy_pj at tt.
+   * - DR14
+     - serious
+     - A layout fault that only unbalances VL and VR is trimmed out and
+       fails no row.
+     - The layout fault is an open between one mirror output and VL.
+     - Open: the layout is not drawn.
+   * - DR15
+     - moderate
+     - IB sources drawn in the sense amplifier would not be in its schematic.
+     - The IB sources stay in puf_bl_precharge, which stays schematic.
+     - Open: LVS of the drawn sense amplifier.
+   * - DR16
+     - minor
+     - The planted faults were costed too low.
+     - Each fault is aimed at a short bench and costed on its own.
+     - The CI log records the run time of each configuration.
+
+2 Recorded runs
+===============
+
+Runs that a finding asks for, and that are not part of CI, are recorded here
+with their results.
+
+2.1 Word line held open after DONE
+----------------------------------
+
+`make record-wordline-open` applies a deliberate test bug to a copy of the
+project, in which WLEN no longer falls at DONE, and runs column_read at tt.
+The word line and the mirror outputs then stay on until CLK rises on every
+read, not only on one 200 nA read. The run of 2026-12-22 (schematic, tt,
+first-order integration) read every bit correctly and printed 1.093 pJ a
+read against 0.408 pJ without the bug. The VPUF share rose from 0.028 pJ to
+0.622 pJ a read, so the 32 reads took 21.9 pJ more in all, far above the
+1 pJ that the finding asks for. read_energy fails on it, and make reports
+that failure.
