@@ -30,7 +30,10 @@ patterns:
 # Main job: the column reads the default pattern at typical
 # ----------------------------------------------------------------------------
 read: osdi
-	$(SIGNOFF) sim signoff/wisbit.toml column_read --corner tt
+	@status=0; \
+	$(SIGNOFF) sim signoff/wisbit.toml column_read --corner tt || status=$$?; \
+	grep '^cell ' build/signoff/wisbit.sim.column_read/spec/column_read/tt/run.log; \
+	exit $$status
 
 # ----------------------------------------------------------------------------
 # Recorded run: word line held open after DONE, on a patched copy

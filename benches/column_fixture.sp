@@ -20,8 +20,7 @@ vmdd   vpin   vdd_c  0
 vmpuf  vpin   vpuf_c 0
 vmref  vpin   iref_t 0
 
-* IREF steps from iref0 to 20 nA at tiref, once the supply is up; with iref0
-* at 20 nA the bench starts with it
+* IREF steps from iref0 to 20 nA at tiref, once the supply is up
 iref   iref_t iref_c pulse({iref0} 20n {tiref} 1n 1n 1 2)
 
 * trim code 0

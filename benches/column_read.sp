@@ -49,7 +49,10 @@ tran 10n 91u uic
 * Bits
 * ----------------------------------------------------------------------------
 * Each read is sampled 5 ns before CLK rises, and a read without DONE is
-* wrong. A failed measure keeps its old value, so every one is preset.
+* wrong. A failed measure keeps its old value, so every one is preset. A
+* figure that cannot be measured is not printed, so its row has no value
+* and fails, while the other figures of the run still count.
+let sampled = 1
 let wrong = 0
 let undecided = 0
 let cell = 0
@@ -60,8 +63,8 @@ while cell lt 32
   meas tran vd find v(dout) at=$&tsample
   meas tran vn find v(done) at=$&tsample
   if vd eq -1e3 or vn eq -1e3
-    echo "error: no sample of DOUT and DONE for cell $&cell"
-    quit 1
+    echo "bits not measured: no sample of DOUT and DONE for cell $&cell"
+    let sampled = 0
   end
   let expected = pbit$&cell
   let got = vd gt vhalf
@@ -77,8 +80,10 @@ while cell lt 32
   echo "cell $&cell expected $&expected read $&got done $&decided"
   let cell = cell + 1
 end
-echo "undecided_reads = $&undecided"
-echo "bits_wrong = $&wrong"
+if sampled eq 1
+  echo "undecided_reads = $&undecided"
+  echo "bits_wrong = $&wrong"
+end
 
 * ----------------------------------------------------------------------------
 * Weak reads
@@ -102,42 +107,45 @@ meas tran tdn17 when v(done)=$&vhalf rise=1 td=$&tstart
 * an edge found in a later cycle belongs to another read
 let tend1 = (weak_bl + 5) * tcyc
 let tend17 = (weak_blb + 5) * tcyc
+let edges = 1
 if twl1 lt 0 or tdo1 lt 0 or tdn1 lt 0 or twl17 lt 0 or tdo17 lt 0 or tdn17 lt 0
-  echo "error: a weak read has no word-line, DOUT or DONE edge"
-  quit 1
+  let edges = 0
 end
 if twl1 gt tend1 or tdn1 gt tend1 or tdo1 gt tend1 or twl17 gt tend17 or tdn17 gt tend17 or tdo17 gt tend17
-  echo "error: a weak read has no word-line, DOUT or DONE edge"
-  quit 1
+  let edges = 0
 end
 
-let tread1 = (tdo1 - twl1) * 1e9
-let tread17 = (tdo17 - twl17) * 1e9
-let tmax = tread1
-if tread17 gt tmax
-  let tmax = tread17
-end
-echo "weak_read_time_bl_ns = $&tread1"
-echo "weak_read_time_blb_ns = $&tread17"
-echo "weak_read_time_ns = $&tmax"
+if edges eq 0
+  echo "weak reads not measured: a weak read has no word-line, DOUT or DONE edge"
+else
+  let tread1 = (tdo1 - twl1) * 1e9
+  let tread17 = (tdo17 - twl17) * 1e9
+  let tmax = tread1
+  if tread17 gt tmax
+    let tmax = tread17
+  end
+  echo "weak_read_time_bl_ns = $&tread1"
+  echo "weak_read_time_blb_ns = $&tread17"
+  echo "weak_read_time_ns = $&tmax"
 
-let oxide1 = v(xcol.xpair.xc1.g) - v(xcol.bl)
-let oxide17 = v(xcol.xpair.xc17.g) - v(xcol.blb)
-let vox1 = -10
-let vox17 = -10
-let tfrom = twl1 + 50n
-meas tran vox1 min oxide1 from=$&tfrom to=$&tdn1
-let tfrom = twl17 + 50n
-meas tran vox17 min oxide17 from=$&tfrom to=$&tdn17
-if vox1 eq -10 or vox17 eq -10
-  echo "error: no oxide bias measured on a weak read"
-  quit 1
+  let oxide1 = v(xcol.xpair.xc1.g) - v(xcol.bl)
+  let oxide17 = v(xcol.xpair.xc17.g) - v(xcol.blb)
+  let vox1 = -10
+  let vox17 = -10
+  let tfrom = twl1 + 50n
+  meas tran vox1 min oxide1 from=$&tfrom to=$&tdn1
+  let tfrom = twl17 + 50n
+  meas tran vox17 min oxide17 from=$&tfrom to=$&tdn17
+  if vox1 eq -10 or vox17 eq -10
+    echo "oxide bias not measured on a weak read"
+  else
+    let voxmin = vox1
+    if vox17 lt voxmin
+      let voxmin = vox17
+    end
+    echo "weak_oxide_min_v = $&voxmin"
+  end
 end
-let voxmin = vox1
-if vox17 lt voxmin
-  let voxmin = vox17
-end
-echo "weak_oxide_min_v = $&voxmin"
 
 * ----------------------------------------------------------------------------
 * Energy
@@ -163,20 +171,20 @@ let tfrom = 36 * tcyc + 0.5u
 let tto = 36 * tcyc + 1u
 meas tran pidle avg ptotal from=$&tfrom to=$&tto
 if etot eq -1 or evdd eq -1 or epuf eq -1 or eref eq -1 or pidle eq -1
-  echo "error: the energy window was not measured"
-  quit 1
+  echo "energy not measured: the energy window has no data"
+else
+  let epj = etot / 32 * 1e12
+  let evddpj = evdd / 32 * 1e12
+  let epufpj = epuf / 32 * 1e12
+  let erefpj = eref / 32 * 1e12
+  let ebias = pidle * tcyc * 1e12
+  let edyn = epj - ebias
+  echo "energy_pj = $&epj"
+  echo "energy_vdd_pj = $&evddpj"
+  echo "energy_vpuf_pj = $&epufpj"
+  echo "energy_iref_pj = $&erefpj"
+  echo "energy_bias_pj = $&ebias"
+  echo "energy_dynamic_pj = $&edyn"
 end
-let epj = etot / 32 * 1e12
-let evddpj = evdd / 32 * 1e12
-let epufpj = epuf / 32 * 1e12
-let erefpj = eref / 32 * 1e12
-let ebias = pidle * tcyc * 1e12
-let edyn = epj - ebias
-echo "energy_pj = $&epj"
-echo "energy_vdd_pj = $&evddpj"
-echo "energy_vpuf_pj = $&epufpj"
-echo "energy_iref_pj = $&erefpj"
-echo "energy_bias_pj = $&ebias"
-echo "energy_dynamic_pj = $&edyn"
 .endc
 .end

@@ -8,8 +8,8 @@
 * IB sources
 * ----------------------------------------------------------------------------
 * Eight separate 0.5 nA units a line, the same cell as the trim DAC, so the
-* ratio to the trim step holds over corners. The unit is small because VBP
-* is slewed by a 4 nA leg at power-up; 3 um2 units kept it moving for 25 us.
+* ratio to the trim step holds over corners. The unit is small because a
+* 4 nA leg slews VBP at power-up, and 3 um2 units kept it moving for 25 us.
 * At 0.75 um2 the IB mismatch is still near 0.15 nA between the lines.
 
 * BL, 4 nA

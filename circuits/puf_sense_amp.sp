@@ -12,8 +12,8 @@ xclkp   clkb   CLK    VDD   VDD  sg13_lv_pmos w=0.60u l=0.13u
 xclk2n  clkbuf clkb   VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u
 xclk2p  clkbuf clkb   VDD   VDD  sg13_lv_pmos w=0.60u l=0.13u
 
-* WLEN = NOR(clkbuf, DONE); it also switches the mirror outputs, so the word
-* line and the race open and close together
+* WLEN is NOR(clkbuf, DONE). It also switches the mirror outputs, so the word
+* line and the race open and close together.
 xsenn1  WLEN   clkbuf VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u
 xsenn2  WLEN   DONE   VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u
 xsenp1  senm   clkbuf VDD   VDD  sg13_lv_pmos w=0.60u l=0.13u
@@ -85,7 +85,7 @@ xdon2p  DONE   enb    VDD   VDD  sg13_lv_pmos w=0.60u l=0.13u
 * ----------------------------------------------------------------------------
 * SR latch and output
 * ----------------------------------------------------------------------------
-* NAND pair; VL low sets q, so DOUT is 1 when BL carries the larger current
+* NAND pair. VL low sets q, so DOUT is 1 when BL carries the larger current.
 xsq1p   q      VL     VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u
 xsq2p   q      qb     VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u
 xsq1n   q      VL     sqm   VSS  sg13_lv_nmos w=0.30u l=0.13u

@@ -143,3 +143,76 @@ larger than the 0.4 nA of leakage, and with first-order integration the
 average came out at -0.2 nA at tt. The bench no longer prints a leakage
 figure, and the static energy of the quiet window is still taken off the
 switching energy.
+
+3.9 Planted fault without DONE
+------------------------------
+
+The first planted circuit fault drove the detector's series switch from the
+wrong clock phase, so EN never rose and no read raised DONE. Its column run
+stopped with "timestep too small" at 83 us, after 28 reads that were all
+counted as undecided, so signoff had no value and the fault was not caught.
+A second candidate, with both latch tails held off, stopped at 13 us. The
+planted fault is now a wrong gate net on the SR latch, whose run completes
+and reads every BLB cell as 1. A fault that removes DONE stays open until the
+column transient runs reads that never decide.
+
+3.10 Figures that cannot be measured
+------------------------------------
+
+The first column bench stopped with quit 1 as soon as a weak read lacked an
+edge, and so gave no bits_wrong either. With the planted SR latch fault every
+BLB cell read 1, but the run had no value and signoff did not count the fault
+as caught. The bench now leaves out only the figures that it cannot measure,
+with a line saying which, so their rows fail for want of a value while
+bits_wrong still counts. Those lines do not start with "error", which signoff
+reads as an ngspice error that voids the whole run.
+
+4 Race and line time constants
+==============================
+
+DR1 asks for t0 and the bit-line time constant at every corner. Table 1 gives
+them from sa_read in the sign-off run of commit 59feedc (schematic). t0 runs from
+CLK falling to DONE on the dummy pair with no spot and code 0. The line time
+constant is the time to 63 % of the move after a 0.5 nA step into BL at IB,
+taken on 100 ns averages because the line carries the square wave. The weak
+read is the 5 nA cell on BL in the same bench, from its word line to DOUT.
+
+.. list-table:: Table 1. Race and line figures of the short bench
+   :header-rows: 1
+
+   * - Corner
+     - t0 (ns)
+     - Line time constant (ns)
+     - BL at rest (V)
+     - Weak read (ns)
+   * - tt
+     - 729
+     - 500
+     - 0.146
+     - 195
+   * - ss_cold
+     - 1292
+     - 480
+     - 0.219
+     - 433
+   * - ff_hot
+     - 288
+     - 480
+     - 0.061
+     - 80
+   * - sf_hot
+     - 546
+     - 530
+     - 0.128
+     - 231
+   * - fs_cold
+     - 931
+     - 440
+     - 0.147
+     - 305
+
+The weak cell carries more than its 5 nA rating, because its oxide sees more
+than 0.6 V. In the column of the same run the weak oxide sees 0.775 V at
+ss_cold, where the law gives about 16 nA. The line's time constant then
+falls in proportion to its current, to about 480 ns x 4/20, near 100 ns, so
+the 433 ns race lasts about four of them.

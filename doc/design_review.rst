@@ -27,7 +27,7 @@ Table 1 lists the findings in the order in which they were raised.
      - serious
      - The latch race ended in about 0.13 us, before a weak bit line had
        moved, so the weak cell counted at a fraction of its current.
-     - Matched 50 fF MIM loads on VL and VR. The latch stays off until the
+     - Matched 70 fF MIM loads on VL and VR. The latch stays off until the
        detector fires, so the race integrates the mirror currents.
      - sa_read at every corner prints t0 and the line time constant, and the
        project's row sa_race_time holds t0 inside the sense phase. column_read
@@ -56,8 +56,10 @@ Table 1 lists the findings in the order in which they were raised.
      - A read that never decided left DOUT at the previous bit and passed.
      - DONE is sampled with DOUT, and a read without DONE is wrong.
      - column_read counts reads without DONE as wrong and prints
-       undecided_reads. The planted circuit fault that stops the latch must
-       fail read_typical. The sequencer bench is open.
+       undecided_reads, and its stand-in test has a read without DONE. The
+       planted circuit fault on the SR latch must fail read_typical. A
+       planted fault without DONE is open (design notes, 3.9), and so is the
+       sequencer bench.
    * - DR6
      - moderate
      - The energy budget missed the mirror outputs, the VBP branch and the
@@ -82,8 +84,9 @@ Table 1 lists the findings in the order in which they were raised.
      - Lines start at 0 V at power-up, so the first reads after power-up or a
        trim change would be wrong.
      - Four discarded dummy reads start every key read.
-     - column_read starts IREF at 10 ns and reads the dummy four times before
-       the pattern. The sequencer bench is open.
+     - column_read ramps the supply up from 0 V, starts IREF at 1 us and
+       reads the dummy four times before the pattern. The sequencer bench is
+       open.
    * - DR10
      - serious
      - The binding read rows were never run on the extracted sense amplifier

@@ -1,0 +1,95 @@
+# ============================================================================
+# decks.tcl                    Runs project benches on stand-in circuits
+# ============================================================================
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set osdi [file join $root build osdi spot.osdi]
+
+# A fresh folder under the test folder
+proc deck_folder {name} {
+    set dir [file join [tcltest::temporaryDirectory] $name]
+    file delete -force $dir
+    file mkdir $dir
+    return $dir
+}
+
+# Writes run.sp and .spiceinit into a deck folder. header holds the lines
+# that signoff would put after the title line.
+proc write_deck {dir lines header {kit 0}} {
+    global osdi env
+
+    set title [lindex $lines 0]
+    set deck [join [concat [list $title] $header [lrange $lines 1 end]] \n]
+    set out [open [file join $dir run.sp] w]
+    puts $out $deck
+    close $out
+
+    set out [open [file join $dir .spiceinit] w]
+    puts $out "set num_threads=1"
+    if {$kit} {
+        set osdiDir [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
+        puts $out "osdi '[file join $osdiDir psp103.osdi]'"
+    }
+    puts $out "osdi '$osdi'"
+    close $out
+    return $dir
+}
+
+# A bench's lines with its includes made absolute; skip lists includes to drop
+proc bench_lines {bench replace} {
+    global root
+    set lines {}
+    foreach line [split [read [open [file join $root $bench]]] \n] {
+        if {[regexp {^\.include (\S+)} $line -> path]} {
+            if {[dict exists $replace $path]} {
+                set line [dict get $replace $path]
+            } else {
+                set line ".include [file join $root $path]"
+            }
+        }
+        lappend lines $line
+    }
+    return $lines
+}
+
+# A copy of a stand-in with some of its settings replaced by value
+proc standin_copy {dir source settings} {
+    global root
+    set text [read [open [file join $root $source]]]
+    foreach {param value} $settings {
+        if {![regsub -line "(\\m$param=)\\S+" $text "\\1$value" text]} {
+            error "no setting $param in [file tail $source]"
+        }
+    }
+    set path [file join $dir [file tail $source]]
+    set out [open $path w]
+    puts $out $text
+    close $out
+    return $path
+}
+
+# Runs a deck and returns its exit status, its figures and its output
+proc run_deck {dir} {
+    set status [catch {
+        exec sh -c "cd '$dir' && ngspice -b run.sp 2>&1"
+    } output options]
+    set code 0
+    if {$status} {
+        set code [lindex [dict get $options -errorcode] end]
+        if {![string is integer -strict $code]} {
+            set code 1
+        }
+    }
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]
+                && [string is double -strict $value]} {
+            dict set figures $name $value
+        }
+    }
+    return [list $code $figures $output]
+}
+
+proc near {value expected tolerance} {
+    return [expr {abs($value - $expected) <= $tolerance}]
+}

@@ -28,7 +28,7 @@ VPUF  +--------v---------+  BL   | VL/VR race, |  trim      |
 
 ## 2 Results
 
-The table below holds the figures of the whole sign-off run of 2026-12-22 (`make check` on the commit that added the column, schematic, all five corners). Every figure comes from the schematic, because the sense amplifier and the trim DAC are not drawn yet. The specification binds the read rows to extracted transistors, so signoff/pending keeps both drawn blocks open until their extractions are read.
+The table below holds the figures of the whole sign-off run of 2026-12-22 (`make check` in a fresh clone of commit 59feedc, schematic, all five corners). Every figure comes from the schematic, because the sense amplifier and the trim DAC are not drawn yet. The specification binds the read rows to extracted transistors, so signoff/pending keeps both drawn blocks open until their extractions are read.
 
 | Row | Limit | Figure | Corner | Status |
 |-----|-------|--------|--------|--------|
@@ -47,13 +47,21 @@ The project adds rows of its own. The zero-difference race on the dummy pair (sa
 
 The read energy at tt splits into 0.117 pJ of bias and 0.291 pJ of switching. By pin it is 0.319 pJ into VDD, 0.028 pJ into VPUF and 0.060 pJ into the IREF source.
 
-## 3 Tools
+## 3 Verification
+
+signoff runs three benches at every corner. column_read reads the default pattern on the whole column from power-up, with four warm-up reads on the dummy row, the supply square wave and inputs through 1 kohm. sa_read reads the dummy pair on a short bench of the sense amplifier, precharge and trim DAC, and wl_decoder walks every row of the decoder. A planted circuit fault, a wrong gate net on the SR latch, must fail read_typical in every run.
+
+The project's own tests run the measurements of column_read and sa_read on behavioural stand-ins, whose bits, read times, oxide bias, energy, race time and line time constant are known. They also check that a read without DONE, a race that never ends and a missing pattern give no passing figure.
+
+The recorded run of the design review, with the word line held open after DONE, is `make record-wordline-open`.
+
+## 4 Tools
 
 The project needs the sign-off command `signoff`, which is installed on the project's machines. It runs the project's benches at every corner of the specification and holds each figure to its limit. Its last line is its verdict, and only SIGNOFF PASS means that the column is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 The other tools are ngspice 45, OpenVAF, Tcl 8.6 with tcllib, GNU make and patch, and the IHP SG13G2 kit under `$PDK_ROOT`.
 
-## 4 Commands
+## 5 Commands
 
 The main job reads the default pattern on the whole column at the typical corner and prints each bit and the read figures:
 
