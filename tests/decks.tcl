@@ -5,6 +5,15 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 set osdi [file join $root build osdi spot.osdi]
 
+# The whole text of a project file
+proc project_text {path} {
+    global root
+    set in [open [file join $root $path]]
+    set text [read $in]
+    close $in
+    return $text
+}
+
 # A fresh folder under the test folder
 proc deck_folder {name} {
     set dir [file join [tcltest::temporaryDirectory] $name]
@@ -35,11 +44,12 @@ proc write_deck {dir lines header {kit 0}} {
     return $dir
 }
 
-# A bench's lines with its includes made absolute; skip lists includes to drop
+# A bench's lines with its includes made absolute. replace maps an include's
+# path to the text that stands in its place.
 proc bench_lines {bench replace} {
     global root
     set lines {}
-    foreach line [split [read [open [file join $root $bench]]] \n] {
+    foreach line [split [project_text $bench] \n] {
         if {[regexp {^\.include (\S+)} $line -> path]} {
             if {[dict exists $replace $path]} {
                 set line [dict get $replace $path]
@@ -54,8 +64,7 @@ proc bench_lines {bench replace} {
 
 # A copy of a stand-in with some of its settings replaced by value
 proc standin_copy {dir source settings} {
-    global root
-    set text [read [open [file join $root $source]]]
+    set text [project_text $source]
     foreach {param value} $settings {
         if {![regsub -line "(\\m$param=)\\S+" $text "\\1$value" text]} {
             error "no setting $param in [file tail $source]"
