@@ -12,7 +12,10 @@
 * ----------------------------------------------------------------------------
 * Supply and reference
 * ----------------------------------------------------------------------------
-vsup   vsrc   0      pulse({vdd-0.03} {vdd+0.03} 0 1n 1n 49n 100n)
+* the DC part is its own source, so a trim search can move the supply with
+* one alter and no reset
+vsup   vsrc   vwave  {vdd}
+vwave  vwave  0      pulse(-0.03 0.03 0 1n 1n 49n 100n)
 rsup   vsrc   vdd    10
 cdec   vdd    0      1p
 iref   vdd    iref   20n
@@ -66,4 +69,4 @@ xsa    vdd    0      clk    bl   blb  vbn  wlen dout done puf_sense_amp
 cdout  dout   0      5f
 cdone  done   0      5f
 
-.ic v(xsa.q)=0 v(xsa.qb)={vdd}
+.nodeset v(xsa.q)=0 v(xsa.qb)={vdd}
