@@ -69,4 +69,4 @@ xsa    vdd    0      clk    bl   blb  vbn  wlen dout done puf_sense_amp
 cdout  dout   0      5f
 cdone  done   0      5f
 
-.nodeset v(xsa.q)=0 v(xsa.qb)={vdd}
+.ic v(xsa.q)=0 v(xsa.qb)={vdd}
