@@ -22,6 +22,7 @@ trim_transfer: trim DAC transfer as the latch sees it
 let tstop = tfall + tsense
 let tlook = 0
 let tsample = 0
+let tafter = 0
 let gain = 0
 let split = vector(2)
 let race = vector(2)
@@ -44,6 +45,9 @@ if tclk lt 0 or tdone lt 0
 end
 let tlook = (tdone - tclk) / 4
 let tsample = tclk + tlook
+* the last time point can fall a rounding step short of the stop time, so
+* every read runs 5 ns past its sample
+let tafter = tsample + 5n
 let lookns = tlook * 1e9
 echo "trim_look_ns = $&lookns"
 
@@ -56,13 +60,13 @@ while k lt 2
   let half = split[k]
   alter itbl dc = $&half
   alter itblb dc = $&half
-  tran 1n $&tsample
+  tran 1n $&tafter
   let vl = -1e3
   let vr = -1e3
   let vdone = -1e3
   meas tran vl find v(xsa.vl) at=$&tsample
   meas tran vr find v(xsa.vr) at=$&tsample
-  meas tran vdone max v(done)
+  meas tran vdone max v(done) from=0 to=$&tsample
   if vl eq -1e3 or vr eq -1e3 or vdone eq -1e3
     echo "error: no race sample in the calibration read"
     quit 1
@@ -108,13 +112,13 @@ while code lt 8
   alter vtb2 dc = $&level2
   alter vtb3 dc = $&level3
 
-  tran 1n $&tsample
+  tran 1n $&tafter
   let vl = -1e3
   let vr = -1e3
   let vdone = -1e3
   meas tran vl find v(xsa.vl) at=$&tsample
   meas tran vr find v(xsa.vr) at=$&tsample
-  meas tran vdone max v(done)
+  meas tran vdone max v(done) from=0 to=$&tsample
   if vl eq -1e3 or vr eq -1e3 or vdone eq -1e3
     echo "error: no race sample at code $&code"
     quit 1

@@ -124,8 +124,12 @@ while read lt 8
     end
   end
 
-  * weak cells, word line to DOUT
-  if cell eq weak_bl or cell eq weak_blb
+  * weak cells, word line to DOUT, for right and decided reads only
+  let counted = read ge 4 and decided ne 0
+  if counted
+    let counted = got eq expected
+  end
+  if counted and (cell eq weak_bl or cell eq weak_blb)
     let tdo = -1
     if cell eq weak_bl
       meas tran tdo when v(dout)=$&vhalf rise=1 td=$&tstart
@@ -147,7 +151,7 @@ if sampled eq 1
 end
 
 if weaktime[0] lt 0 or weaktime[1] lt 0
-  echo "weak read time not measured: a weak read has no word-line or DOUT edge in its cycle"
+  echo "weak read time not measured: a weak read is wrong, undecided or without its edges in its cycle"
 else
   let timebl = weaktime[0]
   let timeblb = weaktime[1]

@@ -167,6 +167,60 @@ with a line saying which, so their rows fail for want of a value while
 bits_wrong still counts. Those lines do not start with "error", which signoff
 reads as an ngspice error that voids the whole run.
 
+3.11 A reset for every trim read
+--------------------------------
+
+The first sa_offset changed the code and the test current with alterparam,
+which needs a reset, and the reset parsed the kit models again for about
+0.9 s a read. A run of 19 reads took 50 s. The search now sets every source
+of the short bench with alter and never resets, so the circuit and its
+mismatch draw stay as loaded. The supply of the short bench was split into a
+DC source and the square wave in series for this, so that one alter moves the
+supply. A read to DONE still takes 1.0 to 1.5 s at tt, nearly all of it in
+the square wave's edges.
+
+3.12 Timestep too small at a balanced latch
+-------------------------------------------
+
+In two of the first four samples at tt, a bisection read close to the toggle
+stopped with "timestep too small" at node vdd as EN rose, although the
+configuration integrates at first order (note 3.4). The same read in a fresh
+process ran through, and so did the failing session with the supply altered
+by 0.1 uV, so the failure depends on the exact time grid. trtol = 20 cut the
+time points by a third but made such stops more frequent, and it was
+dropped. A single repeat at a 7 ns step cap still failed in 2 of 40 samples
+at ss_cold, stopping again within 1 ns of the first stop, while the same
+read ran through at 5 ns and at 3 ns. The search now repeats a read that
+stopped this way at most twice, at 5 ns and then 3 ns, counts each repeat as
+a read and prints the number of repeats. A third stop fails the search.
+
+3.13 SR latch released at the operating point
+---------------------------------------------
+
+A .nodeset on the SR latch of the short bench, tried so that the latch would
+follow the supply that the trim search moves, left Q and QB both at 0.57 V in
+the operating point at tt. The latch then fell one way or the other during
+the race, by code, and the first trim transfer at tt showed a step of
+-0.45 nA, while a DC probe gave the right DAC currents. sa_read at tt lost its
+weak-read edge for the same reason. The short bench keeps its .ic, which holds
+Q low for the operating point only.
+
+3.14 Column transient at 70 C
+-----------------------------
+
+weak_read at ss_cold and 70 C stopped with "timestep too small" at 10.4 us on
+the first 200 nA read, as the latch snapped, in the same way as note 3.4.
+Its transient caps the internal step at 2 ns, which ran through in 130 s.
+
+3.15 Bias still settling in the warm-up reads
+---------------------------------------------
+
+In weak_read at ss_cold and 70 C, VBP was still slewing through the first
+three warm-up reads (0.98, 0.85 and 0.76 V at their ends, 0.740 V from the
+fourth), and those reads raised no DONE. The pattern reads that follow were
+all right, so the four warm-up reads are enough at this corner, but with
+little to spare.
+
 4 Race and line time constants
 ==============================
 

@@ -31,26 +31,35 @@ Table 1 lists the findings in the order in which they were raised.
        detector fires, so the race integrates the mirror currents.
      - sa_read at every corner prints t0 and the line time constant, and the
        project's row sa_race_time holds t0 inside the sense phase. column_read
-       prints the weak reads at every corner. The offset rows over mismatch
-       (sa_offset) are open.
+       prints the weak reads at every corner. sa_offset holds both offset
+       rows and the project's row sa_weak_errors over 40 samples at every
+       corner.
    * - DR2
      - serious
      - Equalised bit lines let IB mismatch and the trim reach the mirrors at
        a fraction of their weight.
      - No equaliser. Each line rests on its own diode at IB plus its trim.
-     - Open: offset_pretrim and offset_residual need sa_offset.
+     - offset_pretrim and offset_residual from sa_offset at every corner,
+       ff_hot and sf_hot among them. sa_offset prints trim_step_na, the trim
+       step seen at the latch at the corner, and trim_transfer prints the
+       smallest step at every corner, tt (27 C) among them.
    * - DR3
      - serious
      - The trim search read 25 times a sample and broke the CI time budget.
      - Outward code steps from 0, reads that stop at DONE plus 50 ns.
-     - Open: sa_offset is not built.
+     - sa_offset prints reads and retries for every sample, and the CI log
+       records the run time of each configuration. A run takes about 30 s at
+       tt and more at ss_cold, over the 25 s budget, which signoff/pending
+       lists.
    * - DR4
      - serious as written
      - A fixed BLB current against binary BL branches made the trim steps
        non-monotonic through the mirror gain errors.
      - Sign and magnitude steering in puf_trim_dac, so every step moves one
        line.
-     - Open: the trim transfer bench over all 16 codes is not built.
+     - trim_transfer reads all 16 codes as the latch sees them at every
+       corner, and the project's row trim_monotonic fails on a negative
+       step.
    * - DR5
      - moderate
      - A read that never decided left DOUT at the previous bit and passed.
@@ -77,8 +86,9 @@ Table 1 lists the findings in the order in which they were raised.
      - The read time table put settling and race in series, and the error
        margin was added up wrongly.
      - The read is one race from the word line's edge.
-     - column_read prints weak_read_time_ns at ss_cold. The offset mean from
-       sa_offset is open.
+     - column_read prints weak_read_time_ns at ss_cold. sa_offset prints the
+       residual offset of every sample, from which signoff takes the mean and
+       3 sigma.
    * - DR9
      - moderate
      - Lines start at 0 V at power-up, so the first reads after power-up or a
@@ -93,8 +103,8 @@ Table 1 lists the findings in the order in which they were raised.
        and trim DAC.
      - Both blocks get layout keys once drawn, so signoff simulates their
        extractions in column_read and weak_read.
-     - Open: neither block is drawn yet. Every column_read figure is a
-       schematic figure and says so.
+     - Open: neither block is drawn yet. Every column_read and weak_read
+       figure is a schematic figure and says so.
    * - DR11
      - serious
      - Energy taken at the VDD pin alone missed the cell current, which

@@ -268,14 +268,22 @@ proc trim::read_sense {session setting} {
     # Retry on a new time grid
     # A read that balances the latch to within a few pA can stop with
     # "timestep too small" as the latch snaps, and the same read on another
-    # step cap runs through. One retry is made, and it counts as a read.
-    if {[lrange [dict get $failure -errorcode] 0 2] ne {TRIM SESSION SIMFAIL}
-            || ![regexp {Timestep too small} [trim::Errtext $session $before]]} {
-        return -options $failure $result
+    # step cap runs through. Up to two retries are made, at a half and at
+    # three tenths of the step cap, and each counts as a read.
+    set step [dict get $options tstep]
+    foreach scale {0.5 0.3} {
+        if {[lrange [dict get $failure -errorcode] 0 2] ne {TRIM SESSION SIMFAIL}
+                || ![regexp {Timestep too small} [trim::Errtext $session $before]]} {
+            return -options $failure $result
+        }
+        incr state($session,retries)
+        dict set options tstep [expr {$scale * $step}]
+        set before [trim::Errsize $session]
+        if {![catch {trim::Read $session $options} result failure]} {
+            return $result
+        }
     }
-    incr state($session,retries)
-    dict set options tstep [expr {0.7 * [dict get $options tstep]}]
-    trim::Read $session $options
+    return -options $failure $result
 }
 
 proc trim::session_retries {session} {

@@ -317,7 +317,7 @@ test session-2.1 {deck that does not load fails} -body {
     error_code {trim::session_open $deck [file join $scratch broken.err] "" $scratch}
 } -result {TRIM SESSION EOF}
 
-test session-2.2 {transient that stops twice with timestep too small fails the read} -body {
+test session-2.2 {transient that stops three times with timestep too small fails the read} -body {
     set core [standin_variant failing.sp "cx x 0 1p" \
         "cx x 0 1p\nbfail x 0 i = 1e3*u(v(x))*(1 - u(v(x) - 1e-3))"]
     set session [trim::session_open [write_deck failing_deck.sp $core] \
@@ -326,7 +326,7 @@ test session-2.2 {transient that stops twice with timestep too small fails the r
     set counts [list [trim::session_reads $session] [trim::session_retries $session]]
     trim::session_close $session
     list $code $counts
-} -result {{TRIM SESSION SIMFAIL} {2 1}}
+} -result {{TRIM SESSION SIMFAIL} {3 2}}
 
 test session-2.3 {ngspice that quits mid-session fails} -body {
     set session [trim::session_open [write_deck quit.sp $standin] \

@@ -9,13 +9,13 @@
 * Stand-in settings
 * ----------------------------------------------------------------------------
 * dly_bl and dly_blb delay the decision of cells 1 and 17 after the word line
-* opens. vox_bl and vox_blb are their oxide biases. Cell 5 reads the wrong
-* value, and cell nodone never raises DONE.
+* opens. vox_bl and vox_blb are their oxide biases. Cell flipped reads the
+* wrong value, and cell nodone never raises DONE.
 .param dly_bl=400n dly_blb=700n
 .param dly_other=150n
 .param vox_bl=0.7 vox_blb=0.55
 .param vbl=0.2 vblb=0.25
-.param nodone=9
+.param flipped=5 nodone=9
 .param idd_rest=100n idd_sense=200n ipuf=50n
 
 .subckt standin_cell VSS vgate=0.2
@@ -42,16 +42,26 @@ xsa    VSS    standin_latch
 * ----------------------------------------------------------------------------
 * Address decode
 * ----------------------------------------------------------------------------
-bsel   sel    VSS    v = (v(DSEL) < 0.5*v(VDD)) * (v(CLK) < 0.5*v(VDD))
+bdum   dum    VSS    v = v(DSEL) > 0.5*v(VDD)
+bsel   sel    VSS    v = (1 - v(dum)) * (v(CLK) < 0.5*v(VDD))
 badr   adr    VSS    v = (v(A0) > 0.5*v(VDD)) + 2*(v(A1) > 0.5*v(VDD))
 +                      + 4*(v(A2) > 0.5*v(VDD)) + 8*(v(A3) > 0.5*v(VDD))
 +                      + 16*(v(A4) > 0.5*v(VDD))
 bwl1   wlb1i  VSS    v = v(VDD) * (1 - v(sel) * (abs(v(adr) - 1) < 0.5))
 bwl17  wlb17i VSS    v = v(VDD) * (1 - v(sel) * (abs(v(adr) - 17) < 0.5))
+bwl0   wlb0i  VSS    v = v(VDD) * (1 - v(sel) * (abs(v(adr)) < 0.5))
+bwl16  wlb16i VSS    v = v(VDD) * (1 - v(sel) * (abs(v(adr) - 16) < 0.5))
+bwld   wlbdi  VSS    v = v(VDD) * (1 - v(dum) * (v(CLK) < 0.5*v(VDD)))
 rwl1   wlb1i  wlb1   1k
 rwl17  wlb17i wlb17  1k
+rwl0   wlb0i  wlb0   1k
+rwl16  wlb16i wlb16  1k
+rwld   wlbdi  wlbd   1k
 cwl1   wlb1   VSS    10f
 cwl17  wlb17  VSS    10f
+cwl0   wlb0   VSS    10f
+cwl16  wlb16  VSS    10f
+cwld   wlbd   VSS    10f
 
 * ----------------------------------------------------------------------------
 * Decisions
@@ -60,15 +70,21 @@ cwl17  wlb17  VSS    10f
 vdec1  dec1   VSS    pulse(0 1 {thigh+dly_bl} 0.1n 0.1n {tcyc-thigh-dly_bl-1n} {tcyc})
 vdec17 dec17  VSS    pulse(0 1 {thigh+dly_blb} 0.1n 0.1n {tcyc-thigh-dly_blb-1n} {tcyc})
 vdecn  decn   VSS    pulse(0 1 {thigh+dly_other} 0.1n 0.1n {tcyc-thigh-dly_other-1n} {tcyc})
-bdec   dec    VSS    v = (abs(v(adr) - 1) < 0.5) ? v(dec1) :
+bdec   dec    VSS    v = v(dum) > 0.5 ? v(decn) :
++                      (abs(v(adr) - 1) < 0.5) ? v(dec1) :
 +                      (abs(v(adr) - 17) < 0.5) ? v(dec17) : v(decn)
 
-* The right bit is A0 xor A4 for the default pattern. Before the decision
-* DOUT shows the opposite value, so both weak reads move DOUT.
-bbit   bit    VSS    v = abs((v(A0) > 0.5*v(VDD)) - (v(A4) > 0.5*v(VDD)))
-+                      * (1 - 2*(abs(v(adr) - 5) < 0.5)) + (abs(v(adr) - 5) < 0.5)
-bout   douti  VSS    v = v(VDD) * (v(dec) > 0.5 ? v(bit) : 1 - v(bit))
-bdone  donei  VSS    v = v(VDD) * (v(dec) > 0.5) * (abs(v(adr) - nodone) > 0.5)
+* The right bit is A0 xor A4 for the default pattern. DOUT holds the last
+* decision until the next one, as the SR latch does, and both weak cells
+* follow a cell of the other value, so both weak reads move DOUT.
+bflip  flip   VSS    v = (1 - v(dum)) * (abs(v(adr) - flipped) < 0.5)
+bbit   bit    VSS    v = abs(abs((v(A0) > 0.5*v(VDD)) - (v(A4) > 0.5*v(VDD)))
++                      - v(flip))
+bout   VSS    douti  i = (v(dec) > 0.5) * (v(VDD) * v(bit) - v(douti)) * 1e-3
+cout   douti  VSS    10f
+rhold  douti  VSS    1e12
+bdone  donei  VSS    v = v(VDD) * (v(dec) > 0.5)
++                      * (1 - (1 - v(dum)) * (abs(v(adr) - nodone) < 0.5))
 rout   douti  DOUT   1k
 rdone  donei  DONE   1k
 
