@@ -270,3 +270,39 @@ than 0.6 V. In the column of the same run the weak oxide sees 0.775 V at
 ss_cold, where the law gives about 16 nA. The line's time constant then
 falls in proportion to its current, to about 480 ns x 4/20, near 100 ns, so
 the 433 ns race lasts about four of them.
+
+5 Crossings of the ranges
+=========================
+
+The shortest bench of each block was run once outside CI, on 2026-12-22 with
+`signoff sim` of the schematic at commit 7b38f7e, at three crossings of the
+specification's ranges that no corner covers. Fast and hot at low supply is
+the ff_hot corner at 1.08 V. The two passive crossings are slow transistors
+at 1.08 V and 0 C with the best-case resistors and capacitors, and fast
+transistors at 1.32 V and 70 C with the worst-case ones, both made in a
+configuration kept out of the project. Table 2 gives the result. Every
+block worked and every row that these benches carry was met.
+
+.. list-table:: Table 2. Short benches at the crossings
+   :header-rows: 1
+
+   * - Crossing
+     - t0 (ns)
+     - Smallest trim step (nA)
+     - Decoder wrong outputs
+     - Slowest word-line edge (ns)
+   * - ff, 70 C, 1.08 V
+     - 328
+     - 0.492
+     - 0
+     - 0.22
+   * - ss, 0 C, 1.08 V, best-case passives
+     - 1044
+     - 0.469
+     - 0
+     - 0.31
+   * - ff, 70 C, 1.32 V, worst-case passives
+     - 337
+     - 0.489
+     - 0
+     - 0.19
