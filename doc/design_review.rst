@@ -48,9 +48,9 @@ Table 1 lists the findings in the order in which they were raised.
      - The trim search read 25 times a sample and broke the CI time budget.
      - Outward code steps from 0, reads that stop at DONE plus 50 ns.
      - sa_offset prints reads and retries for every sample, and the CI log
-       records the run time of each configuration. A run takes about 30 s at
-       tt and more at ss_cold, over the 25 s budget, which signoff/pending
-       lists.
+       records the run time of each configuration. In the CI run of commit
+       833eee6 a run took 28 to 38 s at the median and at most 49 s, over
+       the 25 s budget, which signoff/pending lists.
    * - DR4
      - serious as written
      - A fixed BLB current against binary BL branches made the trim steps

@@ -28,7 +28,7 @@ VPUF  +--------v---------+  BL   | VL/VR race, |  trim      |
 
 ## 2 Results
 
-The table below holds the figures of the whole sign-off run of 2026-12-22 (`make check` in a fresh clone of commit 59feedc, schematic, all five corners). Every figure comes from the schematic, because the sense amplifier and the trim DAC are not drawn yet. The specification binds the read rows to extracted transistors, so signoff/pending keeps both drawn blocks open until their extractions are read.
+The table below holds the figures of the whole sign-off run of 2026-12-22 (`make check` in a fresh clone of commit 833eee6, schematic, all five corners, 40 mismatch samples a corner for the offset rows). Every figure comes from the schematic, because the sense amplifier and the trim DAC are not drawn yet. The specification binds the read rows to extracted transistors, so signoff/pending keeps both drawn blocks open until their extractions are read.
 
 | Row | Limit | Figure | Corner | Status |
 |-----|-------|--------|--------|--------|
@@ -37,21 +37,38 @@ The table below holds the figures of the whole sign-off run of 2026-12-22 (`make
 | oxide_bias | at least 0.6 V | 0.775 V | ss_cold | met, schematic |
 | read_time | at most 2000 ns | 446 ns | ss_cold | met, schematic |
 | read_energy | at most 0.6 pJ | 0.408 pJ | tt | met, schematic |
-| offset_pretrim, offset_residual | 1.0 nA sigma, 1.5 nA at 3 sigma | | all five | sa_offset not built |
+| offset_pretrim | sigma at most 1.0 nA | 0.633 nA sigma at fs_cold | all five | met, schematic |
+| offset_residual | within 1.5 nA at 3 sigma | -1.261 nA at sf_hot | all five | met, schematic |
 | model_read_time | within 15 % | | tt | model not built |
 | sequencer rows | | | | sequencer not built |
-| weak_2na_hot (stretch) | 0 bits wrong | | ss_cold, 70 C | weak_read not built |
-| noise_margin (stretch) | at least 6 sigma | | all five | read_noise not built |
+| weak_2na_hot (stretch) | 0 bits wrong | 0 | ss_cold, 70 C | met, schematic |
+| noise_margin (stretch) | at least 6 sigma | 24.8 sigma at ff_hot | all five | met, estimate from .noise |
 
-The project adds rows of its own. The zero-difference race on the dummy pair (sa_read.t0_ns) lasts 729 ns at tt and 1292 ns at ss_cold, its worst corner, against 2000 ns. The decoder selects every row with no wrong output, and its slowest word-line edge is 0.35 ns at ss_cold against 10 ns.
+The offset figures at each corner are given below. The pre-trim offset is the toggle point of a static test current at code 0, the residual is the same at the code that the trim procedure found at 27 C and 1.2 V, and the last column counts wrong or undecided reads of a 5 nA spot on either line at that code.
+
+| Corner | Pre-trim mean (nA) | Pre-trim sigma (nA) | Residual mean - 3 sigma (nA) | Residual mean + 3 sigma (nA) | Trim codes | weak_errors |
+|--------|------|-------|--------|-------|---------|---|
+| tt      | 0.100 | 0.588 | -1.020 | 0.875 | -2 to 3 | 0 |
+| ss_cold | 0.080 | 0.620 | -0.939 | 0.894 | -2 to 3 | 0 |
+| ff_hot  | 0.130 | 0.528 | -1.164 | 0.954 | -2 to 4 | 0 |
+| sf_hot  | 0.088 | 0.477 | -1.261 | 1.041 | -2 to 3 | 0 |
+| fs_cold | 0.090 | 0.633 | -1.011 | 0.856 | -2 to 3 | 0 |
+
+Every sample kept its mismatch draw across the change from 27 C and 1.2 V to the corner, no trim ran to the end of its range, and the trim step seen at the latch lay between 0.35 and 0.65 nA. A sample took 12 to 17 reads. Over the 200 runs, 33 reads stopped with "timestep too small" and were repeated on a finer step (design notes, 3.12).
+
+The project adds rows of its own. The zero-difference race on the dummy pair (sa_read.t0_ns) lasts 729 ns at tt and 1292 ns at ss_cold, its worst corner, against 2000 ns. The smallest trim step as the latch sees it (trim_transfer) is 0.465 nA at fs_cold (0.490 nA at its best corner), and no step is negative. The decoder selects every row with no wrong output, and its slowest word-line edge is 0.35 ns at ss_cold against 10 ns.
 
 The read energy at tt splits into 0.117 pJ of bias and 0.291 pJ of switching. By pin it is 0.319 pJ into VDD, 0.028 pJ into VPUF and 0.060 pJ into the IREF source.
 
 ## 3 Verification
 
-signoff runs three benches at every corner. column_read reads the default pattern on the whole column from power-up, with four warm-up reads on the dummy row, the supply square wave and inputs through 1 kohm. sa_read reads the dummy pair on a short bench of the sense amplifier, precharge and trim DAC, and wl_decoder walks every row of the decoder. A planted circuit fault, a wrong gate net on the SR latch, must fail read_typical in every run.
+signoff runs column_read, sa_read, trim_transfer, read_noise and wl_decoder at every corner, weak_read at ss_cold and 70 C, and sa_offset at every corner over 40 fixed-seed mismatch samples. column_read reads the default pattern on the whole column from power-up, with four warm-up reads on the dummy row, the supply square wave and inputs through 1 kohm. weak_read does the same for the 2 nA cells of the stretch pattern at 70 C. sa_read reads the dummy pair on a short bench of the sense amplifier, precharge and trim DAC, trim_transfer reads all 16 trim codes on it as the latch sees them, and read_noise estimates the noise margin of the weakest read from .noise on it. wl_decoder walks every row of the decoder.
 
-The project's own tests run the measurements of column_read and sa_read on behavioural stand-ins, whose bits, read times, oxide bias, energy, race time and line time constant are known. They also check that a read without DONE, a race that never ends and a missing pattern give no passing figure.
+sa_offset is the production trim procedure (lib/trim.tcl) on the short bench, one ngspice process a mismatch sample. It reads the dummy pair at 27 C and 1.2 V from code 0 and steps the code outward until the reading changes, keeps that code, then finds the toggle point of a static test current at the corner by bisection to 0.05 nA, at code 0 and at the kept code. It prints the code, the trim step seen at the latch, the read count and whether the sample kept its mismatch draw across the corner change.
+
+A planted circuit fault, a wrong gate net on the SR latch, must fail read_typical in every run.
+
+The project's own tests run the measurements of column_read, weak_read, sa_read, trim_transfer and read_noise on behavioural stand-ins with known answers, and the trim procedure on a stand-in amplifier with a known offset. They also check that a read without DONE, a race that never ends, a missing input and a silent noise source give no passing figure.
 
 The recorded run of the design review, with the word line held open after DONE, is `make record-wordline-open`.
 
