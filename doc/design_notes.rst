@@ -182,7 +182,7 @@ the square wave's edges.
 3.12 Timestep too small at a balanced latch
 -------------------------------------------
 
-In two of the first four samples at tt, a bisection read close to the toggle
+In one of the first two samples at tt, a bisection read close to the toggle
 stopped with "timestep too small" at node vdd as EN rose, although the
 configuration integrates at first order (note 3.4). The same read in a fresh
 process ran through, and so did the failing session with the supply altered
