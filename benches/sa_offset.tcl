@@ -56,7 +56,7 @@ if {![file isdirectory $rundir]} {
     fail "run folder '$rundir' is missing"
 }
 
-# Without a fixed seed every reset draws the mismatch again.
+# Without a fixed seed the sample's mismatch draw would not repeat.
 set channel [open $header r]
 set headerText [read $channel]
 close $channel
@@ -222,7 +222,8 @@ if {[info exists restFirst]} {
             && abs([dict get $again probe] - $restFirst) <= 1e-9}]
         dict set figures mismatch_kept $kept
         if {!$kept} {
-            error "rest difference $restFirst V became [dict get $again probe] V"
+            error "first read ([dict get $first reading], rest difference $restFirst V)\
+                became ([dict get $again reading], [dict get $again probe] V)"
         }
     }
 }

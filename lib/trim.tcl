@@ -260,10 +260,6 @@ proc trim::read_sense {session setting} {
     variable state
     set options [dict merge {tfall 20e-9 window 2.2e-6 hold 50e-9 tstep 10e-9
         alters {} saves {} probe {}} $setting]
-    set before [trim::Errsize $session]
-    if {![catch {trim::Read $session $options} result failure]} {
-        return $result
-    }
 
     # Retry on a new time grid
     # A read that balances the latch to within a few pA can stop with
@@ -271,16 +267,18 @@ proc trim::read_sense {session setting} {
     # step cap runs through. Up to two retries are made, at a half and at
     # three tenths of the step cap, and each counts as a read.
     set step [dict get $options tstep]
-    foreach scale {0.5 0.3} {
-        if {[lrange [dict get $failure -errorcode] 0 2] ne {TRIM SESSION SIMFAIL}
-                || ![regexp {Timestep too small} [trim::Errtext $session $before]]} {
-            return -options $failure $result
+    foreach scale {1.0 0.5 0.3} {
+        if {$scale != 1.0} {
+            incr state($session,retries)
         }
-        incr state($session,retries)
         dict set options tstep [expr {$scale * $step}]
         set before [trim::Errsize $session]
         if {![catch {trim::Read $session $options} result failure]} {
             return $result
+        }
+        if {[lrange [dict get $failure -errorcode] 0 2] ne {TRIM SESSION SIMFAIL}
+                || ![regexp {Timestep too small} [trim::Errtext $session $before]]} {
+            break
         }
     }
     return -options $failure $result
