@@ -304,26 +304,29 @@ if quiet_start ge 0 and active_end le tend
   meas tran active integ power     from=$&active_start to=$&active_end > /dev/null
 end
 
-* Unmeasured figures
-* The run stops with an error instead of printing a stand-in number.
+* Figures
+* An addressed line that never falls has no edges, and it already counts
+* as wrong. The edge figures are then left out, so their rows fail for
+* want of a value instead of the run stopping before wrong_outputs.
+echo "wrong_outputs = $&wrong"
 if timed ne edges
-  echo "wl_decoder stopped, $&timed of $&edges word-line edges timed and $&wrong outputs wrong"
-  quit 1
+  echo "edges not measured: $&timed of $&edges word-line edges timed"
+else
+  let fall_ns  = worst_fall*1e9
+  let rise_ns  = worst_rise*1e9
+  let delay_ns = worst_delay*1e9
+  echo "wlb_fall_ns = $&fall_ns"
+  echo "wlb_rise_ns = $&rise_ns"
+  echo "wlen_to_wlb_ns = $&delay_ns"
 end
+
+* The energy window lies in a fixed part of the run, so a missing one is a
+* fault of the bench itself.
 if static eq -1 or active le 0
   echo "wl_decoder stopped, energy window not measured"
   quit 1
 end
-
-* Figures
-let fall_ns   = worst_fall*1e9
-let rise_ns   = worst_rise*1e9
-let delay_ns  = worst_delay*1e9
 let energy_fj = (active - static)*1e15
-echo "wrong_outputs = $&wrong"
-echo "wlb_fall_ns = $&fall_ns"
-echo "wlb_rise_ns = $&rise_ns"
-echo "wlen_to_wlb_ns = $&delay_ns"
 echo "energy_fj = $&energy_fj"
 .endc
 
