@@ -152,9 +152,20 @@ wrong clock phase, so EN never rose and no read raised DONE. Its column run
 stopped with "timestep too small" at 83 us, after 28 reads that were all
 counted as undecided, so signoff had no value and the fault was not caught.
 A second candidate, with both latch tails held off, stopped at 13 us. The
-planted fault is now a wrong gate net on the SR latch, whose run completes
-and reads every BLB cell as 1. A fault that removes DONE stays open until the
-column transient runs reads that never decide.
+planted fault then became a wrong gate net on the SR latch, whose run
+completes and reads every BLB cell as 1. A fault that removes DONE stays open
+until the column transient runs reads that never decide.
+
+That fault patched the sense amplifier's schematic and reran column_read at
+tt for about 9 minutes, and once the sense amplifier is drawn its schematic
+is no longer simulated. The planted circuit fault is now a low predecoder
+gate of puf_wl_decoder on the true A0 line in place of its complement, so two
+rows share a word line and two others are never selected. wl_decoder first
+stopped on the missing edges of those rows before it printed wrong_outputs,
+which is an error and not a catch. It now counts each missing edge and level
+as a wrong output, prints wrong_outputs, and leaves out only the edge
+figures. The faulty decoder gave 27 wrong outputs at ss_cold (signoff sim of
+wl_decoder on a patched copy, schematic), and the clean one 0.
 
 3.10 Figures that cannot be measured
 ------------------------------------
