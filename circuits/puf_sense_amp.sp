@@ -12,8 +12,8 @@ xclkp   clkb   CLK    VDD   VDD  sg13_lv_pmos w=0.60u l=0.13u
 xclk2n  clkbuf clkb   VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u
 xclk2p  clkbuf clkb   VDD   VDD  sg13_lv_pmos w=0.60u l=0.13u
 
-* WLEN is NOR(clkbuf, DONE). It also switches the mirror outputs, so the word
-* line and the race open and close together.
+* WLEN is NOR(clkbuf, DONE). It also switches the mirror outputs on, so the
+* word line and the race open together.
 xsenn1  WLEN   clkbuf VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u
 xsenn2  WLEN   DONE   VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u
 xsenp1  senm   clkbuf VDD   VDD  sg13_lv_pmos w=0.60u l=0.13u
@@ -38,8 +38,14 @@ xmor3   mirr   BLB    VSS   VSS  sg13_lv_nmos w=0.40u l=6u
 xmor4   mirr   BLB    VSS   VSS  sg13_lv_nmos w=0.40u l=6u
 
 * output switches, off in reset and after DONE
-xswl    VL     WLEN   mirl  VSS  sg13_lv_nmos w=0.30u l=0.13u
-xswr    VR     WLEN   mirr  VSS  sg13_lv_nmos w=0.30u l=0.13u
+xswl    VL     WLEN   swl   VSS  sg13_lv_nmos w=0.30u l=0.13u
+xswr    VR     WLEN   swr   VSS  sg13_lv_nmos w=0.30u l=0.13u
+
+* The second pair opens on EN's first inverter. Left on until WLEN fell, the
+* mirrors pulled the winner of a balanced race down to about 0.5 V after the
+* latch had decided.
+xsel    swl    enb    mirl  VSS  sg13_lv_nmos w=0.30u l=0.13u
+xser    swr    enb    mirr  VSS  sg13_lv_nmos w=0.30u l=0.13u
 
 * ----------------------------------------------------------------------------
 * Race nodes
@@ -79,25 +85,81 @@ xdrst   EN     clkbuf VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u
 
 xdon1n  enb    EN     VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u
 xdon1p  enb    EN     VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u
-xdon2n  DONE   enb    VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u
-xdon2p  DONE   enb    VDD   VDD  sg13_lv_pmos w=0.60u l=0.13u
+
+* ----------------------------------------------------------------------------
+* Race node buffers
+* ----------------------------------------------------------------------------
+* The SR latch sees VL and VR only through inverters of one size, so its state
+* loads both race nodes alike.
+xbl1n   vlfall VL     VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u
+xbl1p   vlfall VL     VDD   VDD  sg13_lv_pmos w=0.60u l=0.13u
+xbl2n   vlhigh vlfall VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u
+xbl2p   vlhigh vlfall VDD   VDD  sg13_lv_pmos w=0.60u l=0.13u
+xbr1n   vrfall VR     VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u
+xbr1p   vrfall VR     VDD   VDD  sg13_lv_pmos w=0.60u l=0.13u
+xbr2n   vrhigh vrfall VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u
+xbr2p   vrhigh vrfall VDD   VDD  sg13_lv_pmos w=0.60u l=0.13u
+
+* ----------------------------------------------------------------------------
+* Set and reset
+* ----------------------------------------------------------------------------
+* Set needs VL fallen and VR back high, reset the reverse, so the SR latch
+* never sees both inputs low while a balanced latch is still resolving.
+xst1n   setb   vlfall stm   VSS  sg13_lv_nmos w=0.30u l=0.13u
+xst2n   stm    vrhigh VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u
+xst1p   setb   vlfall VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u
+xst2p   setb   vrhigh VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u
+xrt1n   resetb vrfall rtm   VSS  sg13_lv_nmos w=0.30u l=0.13u
+xrt2n   rtm    vlhigh VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u
+xrt1p   resetb vrfall VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u
+xrt2p   resetb vlhigh VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u
 
 * ----------------------------------------------------------------------------
 * SR latch and output
 * ----------------------------------------------------------------------------
-* NAND pair. VL low sets q, so DOUT is 1 when BL carries the larger current.
-xsq1p   q      VL     VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u
+* NAND pair. A BL win sets q, so DOUT is 1 when BL carries the larger current.
+xsq1p   q      setb   VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u
 xsq2p   q      qb     VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u
-xsq1n   q      VL     sqm   VSS  sg13_lv_nmos w=0.30u l=0.13u
+xsq1n   q      setb   sqm   VSS  sg13_lv_nmos w=0.30u l=0.13u
 xsq2n   sqm    qb     VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u
-xsr1p   qb     VR     VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u
+xsr1p   qb     resetb VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u
 xsr2p   qb     q      VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u
-xsr1n   qb     VR     srm   VSS  sg13_lv_nmos w=0.30u l=0.13u
+xsr1n   qb     resetb srm   VSS  sg13_lv_nmos w=0.30u l=0.13u
 xsr2n   srm    q      VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u
 
 xout1n  qo     q      VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u
 xout1p  qo     q      VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u
 xout2n  DOUT   qo     VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u
 xout2p  DOUT   qo     VDD   VDD  sg13_lv_pmos w=0.60u l=0.13u
+
+* ----------------------------------------------------------------------------
+* Completion
+* ----------------------------------------------------------------------------
+* DONE is taken from the DOUT pin itself: it rises only once a set is seen
+* with DOUT high or a reset with DOUT low, so DOUT is valid whenever DONE is.
+xdsn    doutb  DOUT   VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u
+xdsp    doutb  DOUT   VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u
+
+* OAI22: agree = not((setb or doutb) and (resetb or DOUT))
+xag1n   agree  setb   agm   VSS  sg13_lv_nmos w=0.30u l=0.13u
+xag2n   agree  doutb  agm   VSS  sg13_lv_nmos w=0.30u l=0.13u
+xag3n   agm    resetb VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u
+xag4n   agm    DOUT   VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u
+xag1p   agree  setb   agp1  VDD  sg13_lv_pmos w=0.60u l=0.13u
+xag2p   agp1   doutb  VDD   VDD  sg13_lv_pmos w=0.60u l=0.13u
+xag3p   agree  resetb agp2  VDD  sg13_lv_pmos w=0.60u l=0.13u
+xag4p   agp2   DOUT   VDD   VDD  sg13_lv_pmos w=0.60u l=0.13u
+
+* Four inverters after the OAI22 keep DONE's rise about 0.1 ns behind DOUT
+* reaching its rail. A falling DOUT already opens the OAI22's pull-up near
+* VDD less a PMOS threshold.
+xdon2n  doned1 agree  VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u
+xdon2p  doned1 agree  VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u
+xdon3n  doned2 doned1 VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u
+xdon3p  doned2 doned1 VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u
+xdon4n  doneb  doned2 VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u
+xdon4p  doneb  doned2 VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u
+xdon5n  DONE   doneb  VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u
+xdon5p  DONE   doneb  VDD   VDD  sg13_lv_pmos w=0.60u l=0.13u
 
 .ends puf_sense_amp

@@ -38,35 +38,122 @@ proc standin_deck {name settings} {
 # Known answers
 # ----------------------------------------------------------------------------
 # Each line is 10 Mohm and 50 fF, so it rests at 40 mV on 4 nA, a 0.5 nA step
-# moves it by 5 mV, and its time constant is 500 ns.
+# moves it by 5 mV, and its time constant is 500 ns. A balanced race takes
+# 800 ns and DONE follows 1.2 ns later. A weak race runs at the 800 ns pace
+# for the 9.5 ns that its line takes to lead by 5 mV and at the 300 ns pace
+# after that, so it lasts about 306 ns. DOUT settles 0.2 ns after the
+# decision and DONE rises 1.2 ns after it, 1.0 ns apart.
 
-test sa-read-known-1 {race, weak reads and line of the stand-in} -body {
+test sa-read-known-1 {race, weak reads, DONE and line of the stand-in} -body {
     lassign [run_deck [standin_deck sa_known {}]] code figures
     list $code \
-        [near [dict get $figures t0_ns] 800 5] \
-        [near [dict get $figures weak_read_time_bl_ns] 300 5] \
-        [near [dict get $figures weak_done_time_blb_ns] 300 5] \
+        [near [dict get $figures t0_ns] 801.2 2] \
+        [near [dict get $figures weak_read_time_bl_ns] 306 4] \
+        [near [dict get $figures weak_read_time_blb_ns] 306 4] \
+        [near [dict get $figures weak_read_time_ns] 306 4] \
+        [near [dict get $figures done_after_dout_ns] 0.99 0.03] \
+        [dict get $figures dout_crossings] \
         [near [dict get $figures bl_rest_v] 0.040 0.001] \
         [near [dict get $figures line_step_mv] 5.0 0.1] \
         [near [dict get $figures line_tau_ns] 500 20]
-} -result {0 1 1 1 1 1 1}
+} -result {0 1 1 1 1 1 0 1 1 1}
 
 test sa-read-known-2 {a line twice as slow and a longer race} -body {
     set settings {line_cap 73f race_time 1.6u}
     lassign [run_deck [standin_deck sa_slow $settings]] code figures
     list $code \
-        [near [dict get $figures t0_ns] 1600 5] \
+        [near [dict get $figures t0_ns] 1601.2 2] \
         [near [dict get $figures line_tau_ns] 1000 30]
 } -result {0 1 1}
+
+test sa-read-done-later {DONE 2.2 ns after the decision} -body {
+    lassign [run_deck [standin_deck sa_done_late {done_delay 2.2n}]] code figures
+    list $code [near [dict get $figures done_after_dout_ns] 1.99 0.03]
+} -result {0 1}
+
+# ----------------------------------------------------------------------------
+# Worst supply phase
+# ----------------------------------------------------------------------------
+# One read is made 1.25 times slower by the time of its CLK fall. The
+# balanced reads fall at 100 ns plus 2512.5 ns a read, the weak BL reads at
+# 2600 ns plus 5012.5 ns a read and the weak BLB reads 2506.25 ns after each.
+
+proc slow_read {name from to} {
+    lassign [run_deck [standin_deck $name [list slow_from $from slow_to $to]]] \
+        code figures
+    return [list $code $figures]
+}
+
+test sa-read-race-worst-first {the slow race is the first read} -body {
+    lassign [slow_read sa_race_first 0.05 0.15] code figures
+    list $code \
+        [near [dict get $figures t0_ns] 1001.2 2] \
+        [dict get $figures t0_phase_ns]
+} -result {0 1 0}
+
+test sa-read-race-worst-last {the slow race is the last read} -body {
+    lassign [slow_read sa_race_last 17.66 17.72] code figures
+    list $code \
+        [near [dict get $figures t0_ns] 1001.2 2] \
+        [dict get $figures t0_phase_ns]
+} -result {0 1 87.5}
+
+test sa-read-weak-worst-first {the slow weak read is the first BL read} -body {
+    lassign [slow_read sa_weak_first 2.59 2.605] code figures
+    list $code \
+        [near [dict get $figures weak_read_time_ns] 382 5] \
+        [near [dict get $figures weak_read_time_bl_ns] 382 5] \
+        [near [dict get $figures weak_read_time_blb_ns] 306 4] \
+        [dict get $figures weak_read_phase_ns] \
+        [dict get $figures weak_read_bl_phase_ns]
+} -result {0 1 1 1 0 0}
+
+test sa-read-weak-worst-last {the slow weak read is the last BLB read} -body {
+    lassign [slow_read sa_weak_last 40.15 40.25] code figures
+    list $code \
+        [near [dict get $figures weak_read_time_ns] 382 5] \
+        [near [dict get $figures weak_read_time_bl_ns] 306 4] \
+        [near [dict get $figures weak_read_time_blb_ns] 382 5] \
+        [dict get $figures weak_read_phase_ns] \
+        [dict get $figures weak_read_blb_phase_ns]
+} -result {0 1 1 1 93.75 93.75}
+
+# ----------------------------------------------------------------------------
+# Wrong order and extra edges
+# ----------------------------------------------------------------------------
+
+test sa-read-done-first {DONE ahead of DOUT gives a negative figure} -body {
+    set settings {dout_delay 1.2n done_delay 0.2n}
+    lassign [run_deck [standin_deck sa_done_first $settings]] code figures
+    list $code [near [dict get $figures done_after_dout_ns] -1.01 0.03]
+} -result {0 1}
+
+# A pulse on DOUT after every decision crosses VDD/2 twice more. The eight
+# balanced reads leave DOUT low, so each adds one crossing beyond the first,
+# and each of the 16 weak reads adds two.
+test sa-read-dout-pulse {a DOUT pulse after DONE is counted} -body {
+    lassign [run_deck [standin_deck sa_pulse {dout_pulse 1}]] code figures
+    list $code \
+        [dict get $figures dout_crossings] \
+        [expr {[dict get $figures done_after_dout_ns] < -1}]
+} -result {0 40 1}
 
 # ----------------------------------------------------------------------------
 # Missing events
 # ----------------------------------------------------------------------------
 
-test sa-read-no-decision {a race that never ends gives no race time} -body {
+test sa-read-no-decision {a race that never ends gives no figure} -body {
     lassign [run_deck [standin_deck sa_never {race_never 1}]] code figures
-    list [dict exists $figures t0_ns] \
-        [dict exists $figures weak_read_time_bl_ns]
-} -result {0 0}
+    lmap name {t0_ns weak_read_time_ns done_after_dout_ns dout_crossings} {
+        dict exists $figures $name
+    }
+} -result {0 0 0 0}
+
+test sa-read-no-dout {a DOUT that never moves gives no read figure} -body {
+    lassign [run_deck [standin_deck sa_stuck {dout_stuck 1}]] code figures
+    lmap name {weak_read_time_ns done_after_dout_ns dout_crossings} {
+        dict exists $figures $name
+    }
+} -result {0 0 0}
 
 cleanupTests

@@ -3,20 +3,31 @@
 * ============================================================================
 * Test input only, so B-sources and ideal elements are used freely. It has
 * the ports of the four blocks of the short sense-amplifier bench and gives
-* a known race time, weak read time and line time constant.
+* a known race time, weak read time, DOUT and DONE delay and line time
+* constant.
 
 * ----------------------------------------------------------------------------
 * Stand-in settings
 * ----------------------------------------------------------------------------
 * Each line is 10 Mohm in parallel with the bench's 27 fF and line_cap, so
-* its time constant is 10 Mohm times their sum. A race lasts race_time, or
-* weak_time when a spot is attached, and race_never stops every decision.
+* its time constant is 10 Mohm times their sum. A race lasts race_time, and
+* runs at the weak_time pace once the lines differ by more than 5 mV.
+* race_never stops every decision. A race whose CLK fell between slow_from
+* and slow_to (in us) takes slow_scale times as long. DOUT follows the
+* decision after dout_delay and DONE after done_delay. dout_pulse adds a
+* pulse on DOUT after each decision, and dout_stuck holds DOUT low.
 .param line_cap=23f
 .param race_time=800n weak_time=300n
 .param race_never=0
+.param slow_from=0 slow_to=0 slow_scale=1.25
+.param dout_delay=0.2n done_delay=1.2n
+.param dout_pulse=0 dout_stuck=0
 
+* A selected cell holds its gate 0.9 V above the higher line, so a 5 nA spot
+* carries about 37 nA and moves its line by 5 mV within 10 ns. An unselected
+* cell holds it at the lower line, where a spot carries nothing.
 .subckt puf_bitcell VPUF VSS WLB BL BLB
-vg     g      VSS    0
+bg     g      VSS    v = v(WLB) < 0.5 * v(VPUF) ? 0.9 + max(v(BL), v(BLB)) : min(v(BL), v(BLB))
 .ends puf_bitcell
 
 .subckt puf_bl_precharge VDD VSS VBP BL BLB
@@ -37,13 +48,43 @@ rblb   BLB    VSS    10meg
 cbl    BL     VSS    {line_cap}
 cblb   BLB    VSS    {line_cap}
 
+* CLK fall time in us, tracked while CLK is high and held while it is low
+bhold  0      hold   i = (v(CLK) > 0.5*v(VDD)) * (time * 1e6 - v(hold)) * 1e-3
+chold  hold   VSS    1p
+rhold  hold   VSS    1e15
+
 * race, a ramp of 1 V over the race time while CLK is low
-.param rate='1p / ((spot_bl + spot_blb) > 0 ? weak_time : race_time)'
-brace  0      race   i = (v(CLK) < 0.5*v(VDD)) * (1 - race_never) * rate
+brace  0      race   i = (v(CLK) < 0.5*v(VDD)) * (1 - race_never)
++                      * (abs(v(BL) - v(BLB)) > 5m ? 1p / weak_time : 1p / race_time)
++                      * ((v(hold) > slow_from && v(hold) < slow_to) ? 1 / slow_scale : 1)
 +                      - (v(CLK) > 0.5*v(VDD)) * v(race) * 1e-3
 crace  race   VSS    1p
-bdone  donei  VSS    v = v(VDD) * (v(race) > 1)
-bout   douti  VSS    v = v(VDD) * (v(race) > 1) * (spot_bl > spot_blb)
+
+* decision kept like an SR latch, taken from the lines as the race ends and
+* never in reset
+bstate 0      state  i = (v(CLK) < 0.5*v(VDD)) * (v(race) > 1 && v(race) < 1.02)
++                      * ((v(BL) > v(BLB) + 1m) - v(state)) * 0.1
+cstate state  VSS    1p
+rstate state  VSS    1e15
+
+* DOUT path and DONE path, each an RC delay of its own
+bqdel  qdeli  VSS    v = v(state) > 0.5
+rqdel  qdeli  qdel   {dout_delay / 0.6931p}
+cqdel  qdel   VSS    1p
+bddel  ddeli  VSS    v = v(race) > 1
+rddel  ddeli  ddel   {done_delay / 0.6931p}
+cddel  ddel   VSS    1p
+
+bq     qi     VSS    v = v(VDD) * (v(qdel) > 0.5)
+bqb    qbi    VSS    v = v(VDD) * (v(qdel) < 0.5)
+rq     qi     q      1k
+rqb    qbi    qb     1k
+cq     q      VSS    1f
+cqb    qb     VSS    1f
+
+bpulse pulse  VSS    v = dout_pulse * (v(CLK) < 0.5*v(VDD)) * (v(race) > 1.03) * (v(race) < 1.04)
+bout   douti  VSS    v = v(VDD) * (1 - dout_stuck) * ((v(qdel) > 0.5) != (v(pulse) > 0.5))
+bdone  donei  VSS    v = v(VDD) * (v(ddel) > 0.5)
 bwlen  wleni  VSS    v = v(VDD) * (v(CLK) < 0.5*v(VDD)) * (v(race) < 1)
 rdone  donei  DONE   1k
 rout   douti  DOUT   1k
@@ -53,7 +94,5 @@ cwlen  WLEN   VSS    10f
 * the names that the bench probes
 rvl    vl     VSS    1meg
 rvr    vr     VSS    1meg
-rq     q      VSS    1meg
-rqb    qb     VSS    1meg
 
 .ends puf_sense_amp
