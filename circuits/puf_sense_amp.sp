@@ -103,29 +103,31 @@ xbr2p   vrhigh vrfall VDD   VDD  sg13_lv_pmos w=0.60u l=0.13u
 * ----------------------------------------------------------------------------
 * Set and reset
 * ----------------------------------------------------------------------------
-* Set needs VL fallen and VR back high, reset the reverse, so the SR latch
-* never sees both inputs low while a balanced latch is still resolving.
-xst1n   setb   vlfall stm   VSS  sg13_lv_nmos w=0.30u l=0.13u
-xst2n   stm    vrhigh VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u
-xst1p   setb   vlfall VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u
-xst2p   setb   vrhigh VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u
-xrt1n   resetb vrfall rtm   VSS  sg13_lv_nmos w=0.30u l=0.13u
-xrt2n   rtm    vlhigh VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u
-xrt1p   resetb vrfall VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u
-xrt2p   resetb vlhigh VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u
+* Set is NOR(vlhigh, vrfall) and reset NOR(vrhigh, vlfall). When a balanced
+* latch drags both race nodes through mid-rail together, the other side's
+* fall stage blocks each gate one inverter before its own side's high stage
+* could open it, so set and reset never pulse together.
+xst1p   stp    vlhigh VDD   VDD  sg13_lv_pmos w=0.60u l=0.13u
+xst2p   set    vrfall stp   VDD  sg13_lv_pmos w=0.60u l=0.13u
+xst1n   set    vlhigh VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u
+xst2n   set    vrfall VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u
+xrt1p   rtp    vrhigh VDD   VDD  sg13_lv_pmos w=0.60u l=0.13u
+xrt2p   reset  vlfall rtp   VDD  sg13_lv_pmos w=0.60u l=0.13u
+xrt1n   reset  vrhigh VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u
+xrt2n   reset  vlfall VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u
 
 * ----------------------------------------------------------------------------
 * SR latch and output
 * ----------------------------------------------------------------------------
-* NAND pair. A BL win sets q, so DOUT is 1 when BL carries the larger current.
-xsq1p   q      setb   VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u
-xsq2p   q      qb     VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u
-xsq1n   q      setb   sqm   VSS  sg13_lv_nmos w=0.30u l=0.13u
-xsq2n   sqm    qb     VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u
-xsr1p   qb     resetb VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u
-xsr2p   qb     q      VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u
-xsr1n   qb     resetb srm   VSS  sg13_lv_nmos w=0.30u l=0.13u
-xsr2n   srm    q      VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u
+* NOR pair. A BL win sets q, so DOUT is 1 when BL carries the larger current.
+xsq1p   sqp    reset  VDD   VDD  sg13_lv_pmos w=0.60u l=0.13u
+xsq2p   q      qb     sqp   VDD  sg13_lv_pmos w=0.60u l=0.13u
+xsq1n   q      reset  VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u
+xsq2n   q      qb     VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u
+xsr1p   srp    set    VDD   VDD  sg13_lv_pmos w=0.60u l=0.13u
+xsr2p   qb     q      srp   VDD  sg13_lv_pmos w=0.60u l=0.13u
+xsr1n   qb     set    VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u
+xsr2n   qb     q      VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u
 
 xout1n  qo     q      VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u
 xout1p  qo     q      VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u
@@ -140,26 +142,28 @@ xout2p  DOUT   qo     VDD   VDD  sg13_lv_pmos w=0.60u l=0.13u
 xdsn    doutb  DOUT   VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u
 xdsp    doutb  DOUT   VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u
 
-* OAI22: agree = not((setb or doutb) and (resetb or DOUT))
-xag1n   agree  setb   agm   VSS  sg13_lv_nmos w=0.30u l=0.13u
-xag2n   agree  doutb  agm   VSS  sg13_lv_nmos w=0.30u l=0.13u
-xag3n   agm    resetb VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u
-xag4n   agm    DOUT   VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u
-xag1p   agree  setb   agp1  VDD  sg13_lv_pmos w=0.60u l=0.13u
-xag2p   agp1   doutb  VDD   VDD  sg13_lv_pmos w=0.60u l=0.13u
-xag3p   agree  resetb agp2  VDD  sg13_lv_pmos w=0.60u l=0.13u
-xag4p   agp2   DOUT   VDD   VDD  sg13_lv_pmos w=0.60u l=0.13u
+* AOI22: pending = not((set and DOUT) or (reset and doutb))
+xag1n   pending set   agn1  VSS  sg13_lv_nmos w=0.30u l=0.13u
+xag2n   agn1   DOUT   VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u
+xag3n   pending reset agn2  VSS  sg13_lv_nmos w=0.30u l=0.13u
+xag4n   agn2   doutb  VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u
+xag1p   agp    set    VDD   VDD  sg13_lv_pmos w=0.60u l=0.13u
+xag2p   agp    DOUT   VDD   VDD  sg13_lv_pmos w=0.60u l=0.13u
+xag3p   pending reset agp   VDD  sg13_lv_pmos w=0.60u l=0.13u
+xag4p   pending doutb agp   VDD  sg13_lv_pmos w=0.60u l=0.13u
 
-* Four inverters after the OAI22 keep DONE's rise about 0.1 ns behind DOUT
-* reaching its rail. A falling DOUT already opens the OAI22's pull-up near
-* VDD less a PMOS threshold.
-xdon2n  doned1 agree  VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u
-xdon2p  doned1 agree  VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u
+* Five inverters after the AOI22 keep DONE's rise behind DOUT reaching its
+* rail. A rising DOUT already opens the AOI22's pull-down at an NMOS
+* threshold.
+xdon2n  doned1 pending VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u
+xdon2p  doned1 pending VDD  VDD  sg13_lv_pmos w=0.30u l=0.13u
 xdon3n  doned2 doned1 VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u
 xdon3p  doned2 doned1 VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u
-xdon4n  doneb  doned2 VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u
-xdon4p  doneb  doned2 VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u
-xdon5n  DONE   doneb  VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u
-xdon5p  DONE   doneb  VDD   VDD  sg13_lv_pmos w=0.60u l=0.13u
+xdon4n  doned3 doned2 VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u
+xdon4p  doned3 doned2 VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u
+xdon5n  doneb  doned3 VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u
+xdon5p  doneb  doned3 VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u
+xdon6n  DONE   doneb  VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u
+xdon6p  DONE   doneb  VDD   VDD  sg13_lv_pmos w=0.60u l=0.13u
 
 .ends puf_sense_amp

@@ -44,6 +44,35 @@ earlier, so the race loads were raised from 50 fF to 70 fF to keep the weak
 race at three line time constants at ss_cold. t0 is then 0.73 us at tt and
 1.29 us at ss_cold (signoff sim of sa_read, schematic).
 
+1.4 DONE ahead of DOUT
+----------------------
+
+DONE was taken from the detector output EN through two inverters. In the
+waveforms of the first cut DOUT settled 0.4 to 3.2 ns after DONE, and in a
+balanced race the mirrors kept pulling both race nodes down until WLEN fell.
+The winner dipped to about 0.5 V while the latch resolved, both NAND inputs
+of the SR latch were low together, and DOUT pulsed high for 2.5 ns after
+DONE. A sequencer or tester that latches DOUT on DONE would read such a race
+wrong, and the trim search reads exactly these races.
+
+VL and VR now reach the SR latch through two inverters of one size each, so
+the latch's state loads both race nodes alike. Each mirror output has a
+second series switch driven by EN's first inverter, which stops the pull at
+the decision. DONE comes from an AOI22 of the set and reset lines with the
+DOUT pin and its inverse, so it rises only once DOUT shows the decision.
+
+The first version of the fix set the latch with NAND(VL fallen, VR high),
+the VR high signal being the second inverter of the VR buffer. At fs_cold a
+balanced race still dragged both race nodes to 0.44 V together as the latch
+tails opened, because a latch enabled with both nodes at one voltage falls
+toward its own trip point before it splits. Both fall stages switched one
+inverter ahead of the high stages, and set and reset both pulsed to 0.7 to
+0.9 V for about 0.1 ns. sa_read at fs_cold and ss_cold also stopped there
+with "timestep too small" at node vdd, at a 5 ns step cap. Set is now
+NOR(VL high, VR fallen) and reset the mirror image, so the other side's fall
+stage blocks each gate before its own side's high stage can open it, and the
+SR latch is a NOR pair.
+
 2 Bias
 ======
 
@@ -220,6 +249,15 @@ three warm-up reads (0.98, 0.85 and 0.76 V at their ends, 0.740 V from the
 fourth), and those reads raised no DONE. The pattern reads that follow were
 all right, so the four warm-up reads are enough at this corner, but with
 little to spare.
+
+3.16 Markers below ground
+-------------------------
+
+The first eight-phase sa_read marked a value that its measure had not found
+with -1 and rejected anything below zero. DOUT and q undershoot ground by
+about 0.4 mV after a falling edge, so every read that left DOUT low was
+thrown out as unmeasured. Values found on a waveform now start at -10 and
+are rejected below -5.
 
 4 Race and line time constants
 ==============================
