@@ -66,12 +66,18 @@ the VR high signal being the second inverter of the VR buffer. At fs_cold a
 balanced race still dragged both race nodes to 0.44 V together as the latch
 tails opened, because a latch enabled with both nodes at one voltage falls
 toward its own trip point before it splits. Both fall stages switched one
-inverter ahead of the high stages, and set and reset both pulsed to 0.7 to
-0.9 V for about 0.1 ns. sa_read at fs_cold and ss_cold also stopped there
-with "timestep too small" at node vdd, at a 5 ns step cap. Set is now
-NOR(VL high, VR fallen) and reset the mirror image, so the other side's fall
-stage blocks each gate before its own side's high stage can open it, and the
-SR latch is a NOR pair.
+inverter ahead of the high stages, and the active-low set and reset both
+dipped from 1.11 V to 0.7 to 0.9 V for about 0.1 ns. With that version sa_read also stopped with
+"timestep too small" at node vdd at a balanced decision at fs_cold and
+ss_cold, at a 5 ns step cap. Set is now NOR(VL high, VR fallen) and reset
+the mirror image, so the other side's fall stage blocks each gate before its
+own side's high stage can open it, and the SR latch is a NOR pair. sa_read
+then ran through at all five corners.
+
+With two inverters behind the completion gate, DONE rose only 0.09 ns after
+DOUT had settled at tt, so five are used. DONE now rises 0.12 ns (ff_hot) to
+0.31 ns (ss_cold) after DOUT has settled, and DOUT crosses VDD/2 once a read
+at every corner and supply phase (section 4.1).
 
 2 Bias
 ======
@@ -309,6 +315,90 @@ ss_cold, where the law gives about 16 nA. The line's time constant then
 falls in proportion to its current, to about 480 ns x 4/20, near 100 ns, so
 the 433 ns race lasts about four of them.
 
+4.1 Worst supply phase
+----------------------
+
+The supply square wave is not locked to the read clock in the chip, so
+sa_read reads the balanced race and both weak reads at eight phases of the
+square wave, 12.5 ns apart. The phase is the time from the square wave's
+rising edge to the CLK fall. The balanced race runs eight reads back to back
+at a period of 2.5125 us. The weak reads alternate between the dummy with a
+5 nA spot on BL and a second cell with a 5 nA spot on BLB at 2.50625 us, so
+each weak read follows one of the opposite value, DOUT moves in every weak
+read, and each side steps through eight phases. The first read of each
+transient starts from the operating point. Table 2 gives the worst of each
+figure with its phase (signoff sim of sa_read, schematic, each corner), and
+the first read of each kind at phase 0 for comparison with Table 1. DONE
+after DOUT is the smallest time from DOUT settling to DONE rising over all
+24 reads, and the crossing count adds every crossing of VDD/2 by DOUT beyond
+the first in each read.
+
+.. list-table:: Table 2. Short bench at the worst supply phase
+   :header-rows: 1
+
+   * - Corner
+     - t0 (ns)
+     - t0 phase (ns)
+     - t0 at phase 0 (ns)
+     - Weak read (ns)
+     - Weak read phase (ns)
+     - BL weak read at phase 0 (ns)
+     - DONE after DOUT (ns)
+     - Extra DOUT crossings
+   * - tt
+     - 969
+     - 37.5
+     - 732
+     - 205
+     - 6.25 (BLB)
+     - 195
+     - 0.181
+     - 0
+   * - ss_cold
+     - 1620
+     - 25
+     - 1318
+     - 502
+     - 6.25 (BLB)
+     - 436
+     - 0.315
+     - 0
+   * - ff_hot
+     - 395
+     - 25
+     - 262
+     - 89.6
+     - 12.5 (BL)
+     - 79.0
+     - 0.120
+     - 0
+   * - sf_hot
+     - 741
+     - 37.5
+     - 551
+     - 284
+     - 18.75 (BLB)
+     - 231
+     - 0.245
+     - 0
+   * - fs_cold
+     - 1217
+     - 12.5
+     - 939
+     - 330
+     - 50 (BL)
+     - 305
+     - 0.232
+     - 0
+
+The first balanced read, from the operating point at phase 0, repeats the
+first cut's t0 within 3 ns. The worst balanced read is 130 ns (ff_hot) to
+300 ns (ss_cold) slower. Each worst read follows another read, and this
+bench does not separate the supply phase from the state that the read before
+leaves on VBN and the lines. At ss_cold
+the worst weak read is the BLB read at 6.25 ns, and the worst BL read falls
+at 12.5 ns. The 2000 ns limit on t0 holds at ss_cold with 380 ns to spare.
+
 5 Crossings of the ranges
 =========================
 
@@ -318,10 +408,10 @@ specification's ranges that no corner covers. Fast and hot at low supply is
 the ff_hot corner at 1.08 V. The two passive crossings are slow transistors
 at 1.08 V and 0 C with the best-case resistors and capacitors, and fast
 transistors at 1.32 V and 70 C with the worst-case ones, both made in a
-configuration kept out of the project. Table 2 gives the result. Every
+configuration kept out of the project. Table 3 gives the result. Every
 block worked and every row that these benches carry was met.
 
-.. list-table:: Table 2. Short benches at the crossings
+.. list-table:: Table 3. Short benches at the crossings
    :header-rows: 1
 
    * - Crossing

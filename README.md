@@ -56,13 +56,13 @@ The offset figures at each corner are given below. The pre-trim offset is the to
 
 Every sample kept its mismatch draw across the change from 27 C and 1.2 V to the corner, no trim ran to the end of its range, and the trim step seen at the latch lay between 0.35 and 0.65 nA. A sample took 12 to 17 reads. Over the 200 runs, 33 reads stopped with "timestep too small" and were repeated on a finer step (design notes, 3.12).
 
-The project adds rows of its own. The zero-difference race on the dummy pair (sa_read.t0_ns) lasts 729 ns at tt and 1292 ns at ss_cold, its worst corner, against 2000 ns. The smallest trim step as the latch sees it (trim_transfer) is 0.465 nA at fs_cold (0.490 nA at its best corner), and no step is negative. The decoder selects every row with no wrong output, and its slowest word-line edge is 0.35 ns at ss_cold against 10 ns.
+The project adds rows of its own. The zero-difference race on the dummy pair (sa_read.t0_ns) lasts 729 ns at tt and 1292 ns at ss_cold, its worst corner, against 2000 ns. Since then sa_read takes t0 at the worst of eight supply phases, where it is 969 ns at tt and 1620 ns at ss_cold, and DONE rises 0.12 to 0.31 ns after DOUT has settled with no extra DOUT crossing (signoff sim of sa_read, schematic, each corner; design notes, 4.1). The smallest trim step as the latch sees it (trim_transfer) is 0.465 nA at fs_cold (0.490 nA at its best corner), and no step is negative. The decoder selects every row with no wrong output, and its slowest word-line edge is 0.35 ns at ss_cold against 10 ns.
 
 The read energy at tt splits into 0.117 pJ of bias and 0.291 pJ of switching. By pin it is 0.319 pJ into VDD, 0.028 pJ into VPUF and 0.060 pJ into the IREF source.
 
 ## 3 Verification
 
-signoff runs column_read, sa_read, trim_transfer, read_noise and wl_decoder at every corner, weak_read at ss_cold and 70 C, and sa_offset at every corner over 40 fixed-seed mismatch samples. column_read reads the default pattern on the whole column from power-up, with four warm-up reads on the dummy row, the supply square wave and inputs through 1 kohm. weak_read does the same for the 2 nA cells of the stretch pattern at 70 C. sa_read reads the dummy pair on a short bench of the sense amplifier, precharge and trim DAC, trim_transfer reads all 16 trim codes on it as the latch sees them, and read_noise estimates the noise margin of the weakest read from .noise on it. wl_decoder walks every row of the decoder.
+signoff runs column_read, sa_read, trim_transfer, read_noise and wl_decoder at every corner, weak_read at ss_cold and 70 C, and sa_offset at every corner over 40 fixed-seed mismatch samples. column_read reads the default pattern on the whole column from power-up, with four warm-up reads on the dummy row, the supply square wave and inputs through 1 kohm. weak_read does the same for the 2 nA cells of the stretch pattern at 70 C. sa_read reads the dummy pair on a short bench of the sense amplifier, precharge and trim DAC, with the balanced race and both weak reads at eight phases of the supply square wave, trim_transfer reads all 16 trim codes on it as the latch sees them, and read_noise estimates the noise margin of the weakest read from .noise on it. wl_decoder walks every row of the decoder.
 
 sa_offset is the production trim procedure (lib/trim.tcl) on the short bench, one ngspice process a mismatch sample. It reads the dummy pair at 27 C and 1.2 V from code 0 and steps the code outward until the reading changes, keeps that code, then finds the toggle point of a static test current at the corner by bisection to 0.05 nA, at code 0 and at the kept code. It prints the code, the trim step seen at the latch, the read count and whether the sample kept its mismatch draw across the corner change.
 
