@@ -118,6 +118,24 @@ test sa-read-weak-worst-last {the slow weak read is the last BLB read} -body {
         [dict get $figures weak_read_blb_phase_ns]
 } -result {0 1 1 1 93.75 93.75}
 
+# In the slow window DONE crosses a quarter of its RC step, at 0.498 ns, so
+# that read's DONE follows DOUT by about 0.28 ns against 0.98 ns in the rest.
+proc early_done {name from to} {
+    set settings [list slow_from $from slow_to $to slow_scale 1 fast_done 1]
+    lassign [run_deck [standin_deck $name $settings]] code figures
+    return [list $code \
+        [near [dict get $figures done_after_dout_ns] 0.28 0.03] \
+        [dict get $figures done_after_dout_phase_ns]]
+}
+
+test sa-read-after-worst-first {the tightest DONE is the first BL read} -body {
+    early_done sa_after_first 2.59 2.605
+} -result {0 1 0}
+
+test sa-read-after-worst-last {the tightest DONE is the last BLB read} -body {
+    early_done sa_after_last 40.15 40.25
+} -result {0 1 93.75}
+
 # ----------------------------------------------------------------------------
 # Wrong order and extra edges
 # ----------------------------------------------------------------------------

@@ -14,14 +14,15 @@
 * runs at the weak_time pace once the lines differ by more than 5 mV.
 * race_never stops every decision. A race whose CLK fell between slow_from
 * and slow_to (in us) takes slow_scale times as long. DOUT follows the
-* decision after dout_delay and DONE after done_delay. dout_pulse adds a
+* decision after dout_delay and DONE after done_delay, or after 0.415 times
+* done_delay in the slow window when fast_done is set. dout_pulse adds a
 * pulse on DOUT after each decision, and dout_stuck holds DOUT low.
 .param line_cap=23f
 .param race_time=800n weak_time=300n
 .param race_never=0
 .param slow_from=0 slow_to=0 slow_scale=1.25
 .param dout_delay=0.2n done_delay=1.2n
-.param dout_pulse=0 dout_stuck=0
+.param dout_pulse=0 dout_stuck=0 fast_done=0
 
 * A selected cell holds its gate 0.9 V above the higher line, so a 5 nA spot
 * carries about 37 nA and moves its line by 5 mV within 10 ns. An unselected
@@ -84,7 +85,8 @@ cqb    qb     VSS    1f
 
 bpulse pulse  VSS    v = dout_pulse * (v(CLK) < 0.5*v(VDD)) * (v(race) > 1.03) * (v(race) < 1.04)
 bout   douti  VSS    v = v(VDD) * (1 - dout_stuck) * ((v(qdel) > 0.5) != (v(pulse) > 0.5))
-bdone  donei  VSS    v = v(VDD) * (v(ddel) > 0.5)
+bdone  donei  VSS    v = v(VDD) * (v(ddel) > ((fast_done > 0 && v(hold) > slow_from
++                      && v(hold) < slow_to) ? 0.25 : 0.5))
 bwlen  wleni  VSS    v = v(VDD) * (v(CLK) < 0.5*v(VDD)) * (v(race) < 1)
 rdone  donei  DONE   1k
 rout   douti  DOUT   1k
