@@ -46,6 +46,7 @@ let fallweak   = 93.75n
 let nrace      = 8
 let nweak      = 17
 let spotweak   = 5n
+let stepcap    = 5n
 let sqperiod   = 100n
 let vhigh      = 0.9 * vddc
 let vlow       = 0.1 * vddc
@@ -92,7 +93,7 @@ while pass lt 2
     alter @nspbl[i600] = $&spotweak
     alter @nspb2[i600] = $&spotweak
   end
-  tran 5n $&tstop 0 5n
+  tran $&stepcap $&tstop 0 $&stepcap
 
   if pass eq 0
     let vbl = -10

@@ -123,7 +123,7 @@ xrt2n   reset  vlfall VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u
 xsq1p   sqp    reset  VDD   VDD  sg13_lv_pmos w=0.60u l=0.13u
 xsq2p   q      qb     sqp   VDD  sg13_lv_pmos w=0.60u l=0.13u
 xsq1n   q      reset  VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u
-xsq2n   q      qb     VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u
+xsq2n   q      qb     VSS   VSS  sg13_lv_nmos w=0.45u l=0.13u   $ wider so q powers up low
 xsr1p   srp    set    VDD   VDD  sg13_lv_pmos w=0.60u l=0.13u
 xsr2p   qb     q      srp   VDD  sg13_lv_pmos w=0.60u l=0.13u
 xsr1n   qb     set    VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u

@@ -74,6 +74,18 @@ the mirror image, so the other side's fall stage blocks each gate before its
 own side's high stage can open it, and the SR latch is a NOR pair. sa_read
 then ran through at all five corners.
 
+The NOR pair then stopped column_read at tt with "timestep too small" at
+0.43 us, while the supply ramped through 0.55 V. The waveform showed both
+inputs of the pair low and q and qb both near 0.2 to 0.4 V, so the pair was
+still resolving its power-up state when it snapped. The NMOS that pulls q
+down from qb is now 0.45 um wide against 0.30 um on the other side, so q
+powers up low. A NAND pair driven through one more inverter on each side
+also passed the ramp, but stopped sa_read at fs_cold and ss_cold and
+column_read at tt at 55 us, each at a latch decision. With the power-up bias
+column_read at tt passed the ramp and stopped at 30 us, again at a decision
+and again naming the first spot's gate node. The first cut's column ran
+through at tt, so this case is open (note 3.17).
+
 With two inverters behind the completion gate, DONE rose only 0.09 ns after
 DOUT had settled at tt, so five are used. DONE now rises 0.12 ns (ff_hot) to
 0.31 ns (ss_cold) after DOUT has settled, and DOUT crosses VDD/2 once a read
@@ -264,6 +276,23 @@ with -1 and rejected anything below zero. DOUT and q undershoot ground by
 about 0.4 mV after a falling edge, so every read that left DOUT low was
 thrown out as unmeasured. Values found on a waveform now start at -10 and
 are rejected below -5.
+
+3.17 Timestep stops in the eight-phase sa_read
+---------------------------------------------
+
+sa_read makes 24 latch decisions in one process, against one in the first
+cut. In sa_offset the first cut stopped with "timestep too small" on about
+1 % of its reads (note 3.12), and at that rate one sa_read run in four would
+stop. With the new completion logic sa_read stopped at node vdd at a
+decision at fs_cold or ss_cold in every circuit version but one, at step
+caps of 5 ns and 2 ns. Neither removing the 1 pF supply decoupling, nor
+removing the mirror switches on EN, nor itl4 = 40 let the fs_cold run
+through. sa_offset at tt repeated 1 and 2 reads in two samples, against 0
+and 1 for the first cut. sa_read is therefore a command (benches/sa_read.tcl)
+that runs the deck and, when a run stops this way, runs it again at a 3 ns
+and then a 2 ns step cap. It prints the step cap that ran through and the
+number of repeats, and fails when all three stop. column_read cannot repeat
+a run in this way and still stops at tt (note 1.4).
 
 4 Race and line time constants
 ==============================

@@ -174,4 +174,61 @@ test sa-read-no-dout {a DOUT that never moves gives no read figure} -body {
     }
 } -result {0 0 0}
 
+# ----------------------------------------------------------------------------
+# Command that repeats a stopped run
+# ----------------------------------------------------------------------------
+# The command is run as signoff runs it, on the stand-in, with the header
+# in a file of its own.
+
+proc run_command {name {skip {}}} {
+    global env root
+    set dir [deck_folder $name]
+    set standin [standin_copy $dir tests/cases/sa_read_standin.sp {}]
+    set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    regexp -line {^options\s*=\s*"([^"]*)"} \
+        [project_text signoff/wisbit.toml] -> options
+    set header [file join $dir header.spice]
+    set out [open $header w]
+    puts $out [join [list \
+        ".lib [file join $models cornerMOSlv.lib] mos_tt" \
+        ".lib [file join $models cornerMOShv.lib] mos_tt" \
+        ".lib [file join $models cornerCAP.lib] cap_typ" \
+        ".option $options" ".temp 27" ".param vdd=1.2"] \n]
+    close $out
+    write_deck $dir {title} {} 1
+    set saved [array get env SIGNOFF_*]
+    array set env [list SIGNOFF_HEADER $header SIGNOFF_NETLIST $standin \
+        SIGNOFF_DIR $dir SPICE_USERINIT_DIR $dir]
+    foreach variable $skip {
+        unset env($variable)
+    }
+    set status [catch {exec tclsh [file join $root benches sa_read.tcl] 2>@1} \
+        output]
+    foreach variable {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+        unset -nocomplain env($variable)
+    }
+    array set env $saved
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> figure value]} {
+            dict set figures $figure $value
+        }
+    }
+    return [list $status $figures]
+}
+
+test sa-read-command {the command passes the deck's figures on} -body {
+    lassign [run_command sa_command] status figures
+    list $status \
+        [near [dict get $figures t0_ns] 801.2 2] \
+        [near [dict get $figures done_after_dout_ns] 0.99 0.03] \
+        [dict get $figures retries] \
+        [dict get $figures step_cap_ns]
+} -result {0 1 1 0 5.0}
+
+test sa-read-command-no-header {no header gives no figure} -body {
+    lassign [run_command sa_command_bare SIGNOFF_HEADER] status figures
+    list $status [dict size $figures]
+} -result {1 0}
+
 cleanupTests
