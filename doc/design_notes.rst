@@ -356,11 +356,12 @@ at a period of 2.5125 us. The weak reads alternate between the dummy with a
 each weak read follows one of the opposite value, DOUT moves in every weak
 read, and each side steps through eight phases. The first read of each
 transient starts from the operating point. Table 2 gives the worst of each
-figure with its phase (signoff sim of sa_read, schematic, each corner), and
-the first read of each kind at phase 0 for comparison with Table 1. DONE
-after DOUT is the smallest time from DOUT settling to DONE rising over all
-24 reads, and the crossing count adds every crossing of VDD/2 by DOUT beyond
-the first in each read.
+figure with its phase, and the first read of each kind at phase 0 for
+comparison with Table 1 (signoff sim of sa_read, schematic, each corner).
+tt, ff_hot and sf_hot ran at a 5 ns step cap, and ss_cold and fs_cold
+stopped there and ran at 3 ns (note 3.17). DONE after DOUT is the smallest
+time from DOUT settling to DONE rising over all 24 reads, and the crossing
+count adds every crossing of VDD/2 by DOUT beyond the first in each read.
 
 .. list-table:: Table 2. Short bench at the worst supply phase
    :header-rows: 1
@@ -387,19 +388,19 @@ the first in each read.
      - 1620
      - 25
      - 1318
-     - 502
+     - 503
      - 6.25 (BLB)
-     - 436
-     - 0.315
+     - 437
+     - 0.314
      - 0
    * - ff_hot
      - 395
      - 25
-     - 262
-     - 89.6
+     - 263
+     - 89.7
      - 12.5 (BL)
      - 79.0
-     - 0.120
+     - 0.118
      - 0
    * - sf_hot
      - 741
@@ -408,25 +409,26 @@ the first in each read.
      - 284
      - 18.75 (BLB)
      - 231
-     - 0.245
+     - 0.240
      - 0
    * - fs_cold
      - 1217
      - 12.5
      - 939
-     - 330
+     - 332
      - 50 (BL)
-     - 305
-     - 0.232
+     - 306
+     - 0.231
      - 0
 
-The first balanced read, from the operating point at phase 0, repeats the
-first cut's t0 within 3 ns. The worst balanced read is 130 ns (ff_hot) to
-300 ns (ss_cold) slower. Each worst read follows another read, and this
-bench does not separate the supply phase from the state that the read before
-leaves on VBN and the lines. At ss_cold
-the worst weak read is the BLB read at 6.25 ns, and the worst BL read falls
-at 12.5 ns. The 2000 ns limit on t0 holds at ss_cold with 380 ns to spare.
+The first balanced read, from the operating point at phase 0, lies within
+30 ns of the first cut's t0, and the first BL weak read within 4 ns of its
+weak read (Table 1). The worst balanced read is 130 ns (ff_hot) to 300 ns
+(ss_cold) slower. Each worst read follows another read, and this bench does
+not separate the supply phase from the state that the read before leaves on
+VBN and the lines. At ss_cold the worst weak read is the BLB read at 6.25 ns,
+and the worst BL read falls at 12.5 ns. The 2000 ns limit on t0 holds at
+ss_cold with 380 ns to spare.
 
 5 Crossings of the ranges
 =========================
