@@ -183,11 +183,11 @@ xvbn_load          vbn_low      enable_n   VDD          VDD  sg13_lv_pmos  w=0.1
 xvbn_sense         vbn_low      IREF       VSS          VSS  sg13_lv_nmos  w=0.15u  l=1u     $ lv trip, below VBN rest at every corner
 xvbn_inv_p         charge_n     vbn_low    VDD          VDD  sg13_lv_pmos  w=0.15u  l=0.5u   $ long, limits crowbar current
 xvbn_inv_n         charge_n     vbn_low    VSS          VSS  sg13_lv_nmos  w=0.15u  l=0.5u   $ long, limits crowbar current
-xvbn_gate          charge_mid   enable_n   VDD          VDD  sg13_lv_pmos  w=0.15u  l=0.13u  $ off once run
+xvbn_gate          charge_mid   enable_n   VDD          VDD  sg13_hv_pmos  w=0.3u   l=0.4u   $ hv, so its leakage does not lift VBN
 xvbn_charge        IREF         charge_n   charge_mid   VDD  sg13_lv_pmos  w=0.15u  l=4u     $ a few hundred nA into VBN
 
 * VBP boost
 xboost             VBP          IREF       boost_mid    VSS  sg13_hv_nmos  w=2u     l=2.5u   $ about eight 4 nA units, short to keep VBN light
-xboost_gate        boost_mid    start      VSS          VSS  sg13_lv_nmos  w=0.3u   l=0.13u  $ off once run
+xboost_gate        boost_mid    start      VSS          VSS  sg13_hv_nmos  w=0.3u   l=0.45u  $ hv, so its leakage does not pull on VBP
 
 .ends puf_trim_dac

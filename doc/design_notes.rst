@@ -67,6 +67,50 @@ it have the lower threshold of note 1.1. Two diodes in series reach 0.10 V
 but triple the line time constant to 1.5 us at tt, so the single unit stays.
 This case is still open and is listed in signoff/pending.
 
+2.3 Bias still settling at the first weak read
+----------------------------------------------
+
+With the first cut's bias, VBN reached rest about 3.5 us after the supply
+ramp began at ss_cold, and VBP then slewed on its 4 nA leg at about
+54 mV/us until about 10 us. The lines filled only after that, so the first
+weak read of the power_up bench started with both lines about 70 mV below
+rest and warm-up reads 1 to 3 raised no DONE (ngspice run of the power_up
+deck outside signoff, schematic, ss_cold). At tt the lines were 5.4 mV low
+and reads 1 and 2 raised no DONE (signoff sim of power_up, schematic, tt).
+
+The trim DAC now carries a start-up path, held by a latch that powers up in
+its start state. A long PMOS charger pushes current into VBN until an lv NMOS
+on VBN trips, below VBN's rest at every corner, and a short hv NMOS of about
+eight 4 nA units pulls on VBP. IB then runs about nine times its rest value,
+so the lines fill within a read. The latch is released by the DONE of the
+second read. The first read's DONE is ignored, because it fires about 0.5 us
+after power-up at every corner, from VL and VR that were precharged while
+the supply was still ramping. After the release VBP and the lines relax to
+rest within about 3 us. The path adds 31 devices, four of them MIMs, and draws no
+current once released. Section 6 gives the result.
+
+2.4 Start latch powered up in its run state
+-------------------------------------------
+
+In the first version of the start-up path the gates of the charger's load
+and enable PMOS sat on the latch's run node. Their channels, tied to VDD,
+coupled that node up with the supply ramp, and at tt the latch came up in
+its run state (0.25 V on run at 0.3 us with VDD at 0.30 V), so the path never
+acted. The charger is now driven through an inverter from the start node,
+and a 13 fF MIM on each node of the run and armed latches pulls the start
+side toward VDD and the other side toward VSS on the ramp.
+
+2.5 Start-up switches leaking on the bias
+-----------------------------------------
+
+The first start-up path switched the VBP boost and the VBN charger off with
+minimum lv devices. Once released, the lv NMOS under the boost still leaked
+enough through the boost device to pull on VBP, which sat 1.0 mV lower at
+ff_hot and moved the line's rest by 0.9 mV, about 0.1 nA of IB (ngspice runs
+of the power_up deck outside signoff, schematic, ff_hot). Both switches are
+now minimum hv devices, whose higher threshold leaves VBP and the lines at
+the rest that they had without the start-up path.
+
 3 Simulation
 ============
 
@@ -220,6 +264,16 @@ three warm-up reads (0.98, 0.85 and 0.76 V at their ends, 0.740 V from the
 fourth), and those reads raised no DONE. The pattern reads that follow were
 all right, so the four warm-up reads are enough at this corner, but with
 little to spare.
+
+3.16 Averages past the end of a stopped transient
+-------------------------------------------------
+
+A run of the power_up deck outside signoff stopped with "timestep too small"
+at 16.0 us, before its rest window. The average over a window past the last
+time point came out as 0 with no failed measure, so the deck printed a line
+140 mV from rest as if it had been measured. The deck now checks the last
+time point of the transient and prints no distance when the run stopped
+before the rest window.
 
 4 Race and line time constants
 ==============================
