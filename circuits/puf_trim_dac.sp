@@ -160,7 +160,7 @@ xprimed_set        primed       CLK        VDD          VDD  sg13_lv_pmos  w=0.6
 xarmed_p1          armed_n      armed      VDD          VDD  sg13_lv_pmos  w=0.3u   l=0.13u  $ strong, wins at power-up
 xarmed_n1          armed_n      armed      VSS          VSS  sg13_lv_nmos  w=0.3u   l=0.13u  $ static logic
 xarmed_p2          armed        armed_n    VDD          VDD  sg13_lv_pmos  w=0.15u  l=1u     $ weak, loses at power-up
-xarmed_n2          armed        armed_n    VSS          VSS  sg13_lv_nmos  w=0.3u   l=0.13u  $ static logic
+xarmed_n2          armed        armed_n    VSS          VSS  sg13_lv_nmos  w=0.15u  l=0.5u   $ long, off for good once armed, little leakage
 xarmed_set1        armed_n      CLK        armed_mid    VSS  sg13_lv_nmos  w=0.6u   l=0.13u  $ series pair beats the pull-up
 xarmed_set2        armed_mid    primed     VSS          VSS  sg13_lv_nmos  w=0.6u   l=0.13u  $ series pair beats the pull-up
 xarmed_cap_high    armed_n      VDD                             cap_cmim      w=3u     l=3u     $ about 13 fF, lifts armed_n with the supply
@@ -170,13 +170,13 @@ xarmed_cap_low     armed        VSS                             cap_cmim      w=
 xrun_p1            start        run        VDD          VDD  sg13_lv_pmos  w=0.3u   l=0.13u  $ strong, wins at power-up
 xrun_n1            start        run        VSS          VSS  sg13_lv_nmos  w=0.3u   l=0.13u  $ static logic
 xrun_p2            run          start      VDD          VDD  sg13_lv_pmos  w=0.15u  l=1u     $ weak, loses at power-up
-xrun_n2            run          start      VSS          VSS  sg13_lv_nmos  w=0.3u   l=0.13u  $ static logic
+xrun_n2            run          start      VSS          VSS  sg13_lv_nmos  w=0.15u  l=0.5u   $ long, off for good once run, little leakage
 xrun_set1          start        DONE       run_mid      VSS  sg13_lv_nmos  w=0.6u   l=0.13u  $ series pair beats the pull-up
 xrun_set2          run_mid      armed      VSS          VSS  sg13_lv_nmos  w=0.6u   l=0.13u  $ series pair beats the pull-up
 xrun_cap_high      start        VDD                             cap_cmim      w=3u     l=3u     $ about 13 fF, lifts start with the supply
 xrun_cap_low       run          VSS                             cap_cmim      w=3u     l=3u     $ about 13 fF, holds run low on the ramp
 xrun_buf_p         enable_n     start      VDD          VDD  sg13_lv_pmos  w=0.3u   l=0.13u  $ keeps the charger's gates off the latch
-xrun_buf_n         enable_n     start      VSS          VSS  sg13_lv_nmos  w=0.3u   l=0.13u  $ keeps the charger's gates off the latch
+xrun_buf_n         enable_n     start      VSS          VSS  sg13_lv_nmos  w=0.15u  l=0.5u   $ long, off for good once run, little leakage
 
 * VBN charger, on while VBN is below the trip of the sense device
 xvbn_load          vbn_low      enable_n   VDD          VDD  sg13_lv_pmos  w=0.15u  l=10u    $ about 0.1 uA, sets the trip

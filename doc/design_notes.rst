@@ -360,3 +360,64 @@ block worked and every row that these benches carry was met.
      - 0.489
      - 0
      - 0.19
+
+6 Start-up from power-up
+========================
+
+The power_up bench ramps the supply from 0 V to the corner's vdd in 1 us
+with the square wave applied, starts IREF at the same time and runs CLK
+from the start. It makes the four warm-up reads on the dummy row, reads a
+5 nA cell on BL and then one on BLB, and returns to the dummy for two more
+reads. Each line level is the 100 ns average, one supply period, that ends
+as CLK falls, and rest is that level before the third read after the weak
+reads. Table 3 gives the result of `signoff sim` of power_up at each
+corner (schematic). Every
+warm-up read raised DONE and both weak reads were right at every corner.
+The first DONE is the one from the precharge on the ramping supply, which
+the start latch ignores.
+
+.. list-table:: Table 3. Start-up figures of the power_up bench
+   :header-rows: 1
+
+   * - Corner
+     - Wrong reads
+     - First DONE (us)
+     - BL from rest (mV)
+     - BLB from rest (mV)
+     - Run time (s)
+   * - tt
+     - 0
+     - 0.501
+     - 0.051
+     - 0.029
+     - 155
+   * - ss_cold
+     - 0
+     - 0.501
+     - 0.055
+     - 0.036
+     - 147
+   * - ff_hot
+     - 0
+     - 0.501
+     - 0.054
+     - 0.033
+     - 223
+   * - sf_hot
+     - 0
+     - 0.501
+     - 0.076
+     - 0.041
+     - 210
+   * - fs_cold
+     - 0
+     - 0.501
+     - 0.050
+     - 0.031
+     - 151
+
+The run times were taken on a machine shared with other simulations. Alone,
+the same deck ran in 100 to 130 s a corner. In the same state of the design,
+column_read at tt read every bit right with 0.413 pJ a read, and weak_read
+at ss_cold and 70 C raised DONE in every warm-up read, which closes the case
+of note 3.15.

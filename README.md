@@ -4,7 +4,7 @@ wisbit is a hard macro on IHP SG13G2 that reads a column of 32 soft-oxide-breakd
 
 ## 1 Block diagram
 
-The column holds five blocks. The sense amplifier times its own word line, and the trim DAC and the line bias take all their current from IREF.
+The column holds five blocks. The sense amplifier times its own word line, and the trim DAC and the line bias take all their current from IREF. The trim DAC also holds the bias start-up path, which speeds VBN, VBP and the lines to rest after power-up and is released by the DONE of the second read.
 
 ```
           A[4:0] DSEL              CLK         TRIM[3:0]   IREF
@@ -43,6 +43,8 @@ The table below holds the figures of the whole sign-off run of 2026-12-22 (`make
 | sequencer rows | | | | sequencer not built |
 | weak_2na_hot (stretch) | 0 bits wrong | 0 | ss_cold, 70 C | met, schematic |
 | noise_margin (stretch) | at least 6 sigma | 24.8 sigma at ff_hot | all five | met, estimate from .noise |
+
+The start-up rows (start_up and the project's start_up_rest) came after that run. Their figures from `signoff sim` of power_up at each corner are in the design notes, section 6, and no whole sign-off run has been made with them yet.
 
 The offset figures at each corner are given below. The pre-trim offset is the toggle point of a static test current at code 0, the residual is the same at the code that the trim procedure found at 27 C and 1.2 V, and the last column counts wrong or undecided reads of a 5 nA spot on either line at that code.
 
