@@ -114,6 +114,50 @@ it have the lower threshold of note 1.1. Two diodes in series reach 0.10 V
 but triple the line time constant to 1.5 us at tt, so the single unit stays.
 This case is still open and is listed in signoff/pending.
 
+2.3 Bias still settling at the first weak read
+----------------------------------------------
+
+With the first cut's bias, VBN reached rest about 3.5 us after the supply
+ramp began at ss_cold, and VBP then slewed on its 4 nA leg at about
+54 mV/us until about 10 us. The lines filled only after that, so the first
+weak read of the power_up bench started with both lines about 70 mV below
+rest and warm-up reads 1 to 3 raised no DONE (ngspice run of the power_up
+deck outside signoff, schematic, ss_cold). At tt the lines were 5.4 mV low
+and reads 1 and 2 raised no DONE (signoff sim of power_up, schematic, tt).
+
+The trim DAC now carries a start-up path, held by a latch that powers up in
+its start state. A long PMOS charger pushes current into VBN until an lv NMOS
+on VBN trips, below VBN's rest at every corner, and a short hv NMOS of about
+eight 4 nA units pulls on VBP. IB then runs about nine times its rest value,
+so the lines fill within a read. The latch is released by the DONE of the
+second read. The first read's DONE is ignored, because it fires about 0.5 us
+after power-up at every corner, from VL and VR that were precharged while
+the supply was still ramping. After the release VBP and the lines relax to
+rest within about 3 us. The path adds 31 devices, four of them MIMs, and draws no
+current once released. Section 6 gives the result.
+
+2.4 Start latch powered up in its run state
+-------------------------------------------
+
+In the first version of the start-up path the gates of the charger's load
+and enable PMOS sat on the latch's run node. Their channels, tied to VDD,
+coupled that node up with the supply ramp, and at tt the latch came up in
+its run state (0.25 V on run at 0.3 us with VDD at 0.30 V), so the path never
+acted. The charger is now driven through an inverter from the start node,
+and a 13 fF MIM on each node of the run and armed latches pulls the start
+side toward VDD and the other side toward VSS on the ramp.
+
+2.5 Start-up switches leaking on the bias
+-----------------------------------------
+
+The first start-up path switched the VBP boost and the VBN charger off with
+minimum lv devices. Once released, the lv NMOS under the boost still leaked
+enough through the boost device to pull on VBP, which sat 1.0 mV lower at
+ff_hot and moved the line's rest by 0.9 mV, about 0.1 nA of IB (ngspice runs
+of the power_up deck outside signoff, schematic, ff_hot). Both switches are
+now minimum hv devices, whose higher threshold leaves VBP and the lines at
+the rest that they had without the start-up path.
+
 3 Simulation
 ============
 
@@ -294,6 +338,16 @@ and then a 2 ns step cap. It prints the step cap that ran through and the
 number of repeats, and fails when all three stop. column_read cannot repeat
 a run in this way and still stops at tt (note 1.4).
 
+3.18 Averages past the end of a stopped transient
+-------------------------------------------------
+
+A run of the power_up deck outside signoff stopped with "timestep too small"
+at 16.0 us, before its rest window. The average over a window past the last
+time point came out as 0 with no failed measure, so the deck printed a line
+140 mV from rest as if it had been measured. The deck now checks the last
+time point of the transient and prints no distance when the run stopped
+before the rest window.
+
 4 Race and line time constants
 ==============================
 
@@ -465,3 +519,64 @@ block worked and every row that these benches carry was met.
      - 0.489
      - 0
      - 0.19
+
+6 Start-up from power-up
+========================
+
+The power_up bench ramps the supply from 0 V to the corner's vdd in 1 us
+with the square wave applied, starts IREF at the same time and runs CLK
+from the start. It makes the four warm-up reads on the dummy row, reads a
+5 nA cell on BL and then one on BLB, and returns to the dummy for two more
+reads. Each line level is the 100 ns average, one supply period, that ends
+as CLK falls, and rest is that level before the third read after the weak
+reads. Table 3 gives the result of `signoff sim` of power_up at each
+corner (schematic). Every
+warm-up read raised DONE and both weak reads were right at every corner.
+The first DONE is the one from the precharge on the ramping supply, which
+the start latch ignores.
+
+.. list-table:: Table 3. Start-up figures of the power_up bench
+   :header-rows: 1
+
+   * - Corner
+     - Wrong reads
+     - First DONE (us)
+     - BL from rest (mV)
+     - BLB from rest (mV)
+     - Run time (s)
+   * - tt
+     - 0
+     - 0.501
+     - 0.051
+     - 0.029
+     - 155
+   * - ss_cold
+     - 0
+     - 0.501
+     - 0.055
+     - 0.036
+     - 147
+   * - ff_hot
+     - 0
+     - 0.501
+     - 0.054
+     - 0.033
+     - 223
+   * - sf_hot
+     - 0
+     - 0.501
+     - 0.076
+     - 0.041
+     - 210
+   * - fs_cold
+     - 0
+     - 0.501
+     - 0.050
+     - 0.031
+     - 151
+
+The run times were taken on a machine shared with other simulations. Alone,
+the same deck ran in 100 to 130 s a corner. In the same state of the design,
+column_read at tt read every bit right with 0.413 pJ a read, and weak_read
+at ss_cold and 70 C raised DONE in every warm-up read, which closes the case
+of note 3.15.
