@@ -86,8 +86,8 @@ so the lines fill within a read. The latch is released by the DONE of the
 second read. The first read's DONE is ignored, because it fires about 0.5 us
 after power-up at every corner, from VL and VR that were precharged while
 the supply was still ramping. After the release VBP and the lines relax to
-rest within about 3 us. The path adds 31 devices, four of them MIMs, and draws no
-current once released. Section 6 gives the result.
+rest within about 3 us. The path adds 31 devices, four of them MIMs, and once
+released it draws only the leakage of its logic. Section 6 gives the result.
 
 2.4 Start latch powered up in its run state
 -------------------------------------------
@@ -418,6 +418,9 @@ the start latch ignores.
 
 The run times were taken on a machine shared with other simulations. Alone,
 the same deck ran in 100 to 130 s a corner. In the same state of the design,
-column_read at tt read every bit right with 0.413 pJ a read, and weak_read
-at ss_cold and 70 C raised DONE in every warm-up read, which closes the case
-of note 3.15.
+column_read at tt read every bit right with 0.413 pJ a read, against
+0.408 pJ for the design before the start-up path in the same run. The idle
+share rose by 0.003 pJ, about 1 nA at tt, which is taken to be the leakage of
+the start-up logic, and the switching share by 0.002 pJ. weak_read at
+ss_cold and 70 C raised DONE in every warm-up read, which closes the case of
+note 3.15.
