@@ -287,8 +287,10 @@ stop. With the new completion logic sa_read stopped at node vdd at a
 decision at fs_cold or ss_cold in every circuit version but one, at step
 caps of 5 ns and 2 ns. Neither removing the 1 pF supply decoupling, nor
 removing the mirror switches on EN, nor itl4 = 40 let the fs_cold run
-through. sa_offset at tt repeated 1 and 2 reads in two samples, against 0
-and 1 for the first cut. sa_read is therefore a command (benches/sa_read.tcl)
+through. The hazard is not new: read_noise on the first cut's circuit,
+rerun at tt at the same time, stopped at its decision at node vdd in the same
+way. sa_offset at tt repeated 0 and 1 reads in two samples, as the first cut
+did. sa_read is therefore a command (benches/sa_read.tcl)
 that runs the deck and, when a run stops this way, runs it again at a 3 ns
 and then a 2 ns step cap. It prints the step cap that ran through and the
 number of repeats, and fails when all three stop. column_read cannot repeat
