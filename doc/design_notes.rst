@@ -83,8 +83,10 @@ powers up low. A NAND pair driven through one more inverter on each side
 also passed the ramp, but stopped sa_read at fs_cold and ss_cold and
 column_read at tt at 55 us, each at a latch decision. With the power-up bias
 column_read at tt passed the ramp and stopped at 30 us, again at a decision
-and again naming the first spot's gate node. The first cut's column ran
-through at tt, so this case is open (note 3.17).
+and again naming the first spot's gate node. The first version of the fix
+stopped column_read at tt at 35 us in the same way. The first cut's column
+ran through at tt in a run made at the same time, so this case is open
+(note 3.17).
 
 With two inverters behind the completion gate, DONE rose only 0.09 ns after
 DOUT had settled at tt, so five are used. DONE now rises 0.12 ns (ff_hot) to
