@@ -83,8 +83,10 @@ powers up low. A NAND pair driven through one more inverter on each side
 also passed the ramp, but stopped sa_read at fs_cold and ss_cold and
 column_read at tt at 55 us, each at a latch decision. With the power-up bias
 column_read at tt passed the ramp and stopped at 30 us, again at a decision
-and again naming the first spot's gate node. The first cut's column ran
-through at tt, so this case is open (note 3.17).
+and again naming the first spot's gate node. The first version of the fix
+stopped column_read at tt at 35 us in the same way. The first cut's column
+ran through at tt in a run made at the same time, so this case is open
+(note 3.17).
 
 With two inverters behind the completion gate, DONE rose only 0.09 ns after
 DOUT had settled at tt, so five are used. DONE now rises 0.12 ns (ff_hot) to
@@ -331,8 +333,10 @@ stop. With the new completion logic sa_read stopped at node vdd at a
 decision at fs_cold or ss_cold in every circuit version but one, at step
 caps of 5 ns and 2 ns. Neither removing the 1 pF supply decoupling, nor
 removing the mirror switches on EN, nor itl4 = 40 let the fs_cold run
-through. sa_offset at tt repeated 1 and 2 reads in two samples, against 0
-and 1 for the first cut. sa_read is therefore a command (benches/sa_read.tcl)
+through. The hazard is not new: read_noise on the first cut's circuit,
+rerun at tt at the same time, stopped at its decision at node vdd in the same
+way. sa_offset at tt repeated 0 and 1 reads in two samples, as the first cut
+did. sa_read is therefore a command (benches/sa_read.tcl)
 that runs the deck and, when a run stops this way, runs it again at a 3 ns
 and then a 2 ns step cap. It prints the step cap that ran through and the
 number of repeats, and fails when all three stop. column_read cannot repeat
