@@ -44,6 +44,55 @@ earlier, so the race loads were raised from 50 fF to 70 fF to keep the weak
 race at three line time constants at ss_cold. t0 is then 0.73 us at tt and
 1.29 us at ss_cold (signoff sim of sa_read, schematic).
 
+1.4 DONE ahead of DOUT
+----------------------
+
+DONE was taken from the detector output EN through two inverters. In the
+waveforms of the first cut DOUT settled 0.4 to 3.2 ns after DONE, and in a
+balanced race the mirrors kept pulling both race nodes down until WLEN fell.
+The winner dipped to about 0.5 V while the latch resolved, both NAND inputs
+of the SR latch were low together, and DOUT pulsed high for 2.5 ns after
+DONE. A sequencer or tester that latches DOUT on DONE would read such a race
+wrong, and the trim search reads exactly these races.
+
+VL and VR now reach the SR latch through two inverters of one size each, so
+the latch's state loads both race nodes alike. Each mirror output has a
+second series switch driven by EN's first inverter, which stops the pull at
+the decision. DONE comes from an AOI22 of the set and reset lines with the
+DOUT pin and its inverse, so it rises only once DOUT shows the decision.
+
+The first version of the fix set the latch with NAND(VL fallen, VR high),
+the VR high signal being the second inverter of the VR buffer. At fs_cold a
+balanced race still dragged both race nodes to 0.44 V together as the latch
+tails opened, because a latch enabled with both nodes at one voltage falls
+toward its own trip point before it splits. Both fall stages switched one
+inverter ahead of the high stages, and the active-low set and reset both
+dipped from 1.11 V to 0.7 to 0.9 V for about 0.1 ns. With that version sa_read also stopped with
+"timestep too small" at node vdd at a balanced decision at fs_cold and
+ss_cold, at a 5 ns step cap. Set is now NOR(VL high, VR fallen) and reset
+the mirror image, so the other side's fall stage blocks each gate before its
+own side's high stage can open it, and the SR latch is a NOR pair. sa_read
+then ran through at all five corners.
+
+The NOR pair then stopped column_read at tt with "timestep too small" at
+0.43 us, while the supply ramped through 0.55 V. The waveform showed both
+inputs of the pair low and q and qb both near 0.2 to 0.4 V, so the pair was
+still resolving its power-up state when it snapped. The NMOS that pulls q
+down from qb is now 0.45 um wide against 0.30 um on the other side, so q
+powers up low. A NAND pair driven through one more inverter on each side
+also passed the ramp, but stopped sa_read at fs_cold and ss_cold and
+column_read at tt at 55 us, each at a latch decision. With the power-up bias
+column_read at tt passed the ramp and stopped at 30 us, again at a decision
+and again naming the first spot's gate node. The first version of the fix
+stopped column_read at tt at 35 us in the same way. The first cut's column
+ran through at tt in a run made at the same time, so this case is open
+(note 3.17).
+
+With two inverters behind the completion gate, DONE rose only 0.09 ns after
+DOUT had settled at tt, so five are used. DONE now rises 0.12 ns (ff_hot) to
+0.31 ns (ss_cold) after DOUT has settled, and DOUT crosses VDD/2 once a read
+at every corner and supply phase (section 4.1).
+
 2 Bias
 ======
 
@@ -66,6 +115,50 @@ smaller diode W/L barely moves it, because the narrow devices that would give
 it have the lower threshold of note 1.1. Two diodes in series reach 0.10 V
 but triple the line time constant to 1.5 us at tt, so the single unit stays.
 This case is still open and is listed in signoff/pending.
+
+2.3 Bias still settling at the first weak read
+----------------------------------------------
+
+With the first cut's bias, VBN reached rest about 3.5 us after the supply
+ramp began at ss_cold, and VBP then slewed on its 4 nA leg at about
+54 mV/us until about 10 us. The lines filled only after that, so the first
+weak read of the power_up bench started with both lines about 70 mV below
+rest and warm-up reads 1 to 3 raised no DONE (ngspice run of the power_up
+deck outside signoff, schematic, ss_cold). At tt the lines were 5.4 mV low
+and reads 1 and 2 raised no DONE (signoff sim of power_up, schematic, tt).
+
+The trim DAC now carries a start-up path, held by a latch that powers up in
+its start state. A long PMOS charger pushes current into VBN until an lv NMOS
+on VBN trips, below VBN's rest at every corner, and a short hv NMOS of about
+eight 4 nA units pulls on VBP. IB then runs about nine times its rest value,
+so the lines fill within a read. The latch is released by the DONE of the
+second read. The first read's DONE is ignored, because it fires about 0.5 us
+after power-up at every corner, from VL and VR that were precharged while
+the supply was still ramping. After the release VBP and the lines relax to
+rest within about 3 us. The path adds 31 devices, four of them MIMs, and once
+released it draws only the leakage of its logic. Section 6 gives the result.
+
+2.4 Start latch powered up in its run state
+-------------------------------------------
+
+In the first version of the start-up path the gates of the charger's load
+and enable PMOS sat on the latch's run node. Their channels, tied to VDD,
+coupled that node up with the supply ramp, and at tt the latch came up in
+its run state (0.25 V on run at 0.3 us with VDD at 0.30 V), so the path never
+acted. The charger is now driven through an inverter from the start node,
+and a 13 fF MIM on each node of the run and armed latches pulls the start
+side toward VDD and the other side toward VSS on the ramp.
+
+2.5 Start-up switches leaking on the bias
+-----------------------------------------
+
+The first start-up path switched the VBP boost and the VBN charger off with
+minimum lv devices. Once released, the lv NMOS under the boost still leaked
+enough through the boost device to pull on VBP, which sat 1.0 mV lower at
+ff_hot and moved the line's rest by 0.9 mV, about 0.1 nA of IB (ngspice runs
+of the power_up deck outside signoff, schematic, ff_hot). Both switches are
+now minimum hv devices, whose higher threshold leaves VBP and the lines at
+the rest that they had without the start-up path.
 
 3 Simulation
 ============
@@ -232,6 +325,44 @@ fourth), and those reads raised no DONE. The pattern reads that follow were
 all right, so the four warm-up reads are enough at this corner, but with
 little to spare.
 
+3.16 Markers below ground
+-------------------------
+
+The first eight-phase sa_read marked a value that its measure had not found
+with -1 and rejected anything below zero. DOUT and q undershoot ground by
+about 0.4 mV after a falling edge, so every read that left DOUT low was
+thrown out as unmeasured. Values found on a waveform now start at -10 and
+are rejected below -5.
+
+3.17 Timestep stops in the eight-phase sa_read
+---------------------------------------------
+
+sa_read makes 24 latch decisions in one process, against one in the first
+cut. In sa_offset the first cut stopped with "timestep too small" on about
+1 % of its reads (note 3.12), and at that rate one sa_read run in four would
+stop. With the new completion logic sa_read stopped at node vdd at a
+decision at fs_cold or ss_cold in every circuit version but one, at step
+caps of 5 ns and 2 ns. Neither removing the 1 pF supply decoupling, nor
+removing the mirror switches on EN, nor itl4 = 40 let the fs_cold run
+through. The hazard is not new: read_noise on the first cut's circuit,
+rerun at tt at the same time, stopped at its decision at node vdd in the same
+way. sa_offset at tt repeated 0 and 1 reads in two samples, as the first cut
+did. sa_read is therefore a command (benches/sa_read.tcl)
+that runs the deck and, when a run stops this way, runs it again at a 3 ns
+and then a 2 ns step cap. It prints the step cap that ran through and the
+number of repeats, and fails when all three stop. column_read cannot repeat
+a run in this way and still stops at tt (note 1.4).
+
+3.18 Averages past the end of a stopped transient
+-------------------------------------------------
+
+A run of the power_up deck outside signoff stopped with "timestep too small"
+at 16.0 us, before its rest window. The average over a window past the last
+time point came out as 0 with no failed measure, so the deck printed a line
+140 mV from rest as if it had been measured. The deck now checks the last
+time point of the transient and prints no distance when the run stopped
+before the rest window.
+
 4 Race and line time constants
 ==============================
 
@@ -282,6 +413,92 @@ ss_cold, where the law gives about 16 nA. The line's time constant then
 falls in proportion to its current, to about 480 ns x 4/20, near 100 ns, so
 the 433 ns race lasts about four of them.
 
+4.1 Worst supply phase
+----------------------
+
+The supply square wave is not locked to the read clock in the chip, so
+sa_read reads the balanced race and both weak reads at eight phases of the
+square wave, 12.5 ns apart. The phase is the time from the square wave's
+rising edge to the CLK fall. The balanced race runs eight reads back to back
+at a period of 2.5125 us. The weak reads alternate between the dummy with a
+5 nA spot on BL and a second cell with a 5 nA spot on BLB at 2.50625 us, so
+each weak read follows one of the opposite value, DOUT moves in every weak
+read, and each side steps through eight phases. The first read of each
+transient starts from the operating point. Table 2 gives the worst of each
+figure with its phase, and the first read of each kind at phase 0 for
+comparison with Table 1 (signoff sim of sa_read, schematic, each corner).
+tt, ff_hot and sf_hot ran at a 5 ns step cap, and ss_cold and fs_cold
+stopped there and ran at 3 ns (note 3.17). DONE after DOUT is the smallest
+time from DOUT settling to DONE rising over all 24 reads, and the crossing
+count adds every crossing of VDD/2 by DOUT beyond the first in each read.
+
+.. list-table:: Table 2. Short bench at the worst supply phase
+   :header-rows: 1
+
+   * - Corner
+     - t0 (ns)
+     - t0 phase (ns)
+     - t0 at phase 0 (ns)
+     - Weak read (ns)
+     - Weak read phase (ns)
+     - BL weak read at phase 0 (ns)
+     - DONE after DOUT (ns)
+     - Extra DOUT crossings
+   * - tt
+     - 969
+     - 37.5
+     - 732
+     - 205
+     - 6.25 (BLB)
+     - 195
+     - 0.181
+     - 0
+   * - ss_cold
+     - 1620
+     - 25
+     - 1318
+     - 503
+     - 6.25 (BLB)
+     - 437
+     - 0.314
+     - 0
+   * - ff_hot
+     - 395
+     - 25
+     - 263
+     - 89.7
+     - 12.5 (BL)
+     - 79.0
+     - 0.118
+     - 0
+   * - sf_hot
+     - 741
+     - 37.5
+     - 551
+     - 284
+     - 18.75 (BLB)
+     - 231
+     - 0.240
+     - 0
+   * - fs_cold
+     - 1217
+     - 12.5
+     - 939
+     - 332
+     - 50 (BL)
+     - 306
+     - 0.231
+     - 0
+
+The first balanced read, from the operating point at phase 0, lies within
+30 ns of the first cut's t0, and the first BL weak read within 4 ns of its
+weak read (Table 1). The worst balanced read is 130 ns (ff_hot) to 300 ns
+(ss_cold) slower. Each worst read follows another read, and this bench does
+not separate the supply phase from the state that the read before leaves on
+VBN and the lines. At ss_cold the worst weak read is the BLB read at 6.25 ns,
+and the worst BL read falls at 12.5 ns. The 2000 ns limit on t0 holds at
+ss_cold with 380 ns to spare.
+
 5 Crossings of the ranges
 =========================
 
@@ -291,10 +508,10 @@ specification's ranges that no corner covers. Fast and hot at low supply is
 the ff_hot corner at 1.08 V. The two passive crossings are slow transistors
 at 1.08 V and 0 C with the best-case resistors and capacitors, and fast
 transistors at 1.32 V and 70 C with the worst-case ones, both made in a
-configuration kept out of the project. Table 2 gives the result. Every
+configuration kept out of the project. Table 3 gives the result. Every
 block worked and every row that these benches carry was met.
 
-.. list-table:: Table 2. Short benches at the crossings
+.. list-table:: Table 3. Short benches at the crossings
    :header-rows: 1
 
    * - Crossing
@@ -317,3 +534,67 @@ block worked and every row that these benches carry was met.
      - 0.489
      - 0
      - 0.19
+
+6 Start-up from power-up
+========================
+
+The power_up bench ramps the supply from 0 V to the corner's vdd in 1 us
+with the square wave applied, starts IREF at the same time and runs CLK
+from the start. It makes the four warm-up reads on the dummy row, reads a
+5 nA cell on BL and then one on BLB, and returns to the dummy for two more
+reads. Each line level is the 100 ns average, one supply period, that ends
+as CLK falls, and rest is that level before the third read after the weak
+reads. Table 3 gives the result of `signoff sim` of power_up at each
+corner (schematic). Every
+warm-up read raised DONE and both weak reads were right at every corner.
+The first DONE is the one from the precharge on the ramping supply, which
+the start latch ignores.
+
+.. list-table:: Table 3. Start-up figures of the power_up bench
+   :header-rows: 1
+
+   * - Corner
+     - Wrong reads
+     - First DONE (us)
+     - BL from rest (mV)
+     - BLB from rest (mV)
+     - Run time (s)
+   * - tt
+     - 0
+     - 0.501
+     - 0.051
+     - 0.029
+     - 155
+   * - ss_cold
+     - 0
+     - 0.501
+     - 0.055
+     - 0.036
+     - 147
+   * - ff_hot
+     - 0
+     - 0.501
+     - 0.054
+     - 0.033
+     - 223
+   * - sf_hot
+     - 0
+     - 0.501
+     - 0.076
+     - 0.041
+     - 210
+   * - fs_cold
+     - 0
+     - 0.501
+     - 0.050
+     - 0.031
+     - 151
+
+The run times were taken on a machine shared with other simulations. Alone,
+the same deck ran in 100 to 130 s a corner. In the same state of the design,
+column_read at tt read every bit right with 0.413 pJ a read, against
+0.408 pJ for the design before the start-up path in the same run. The idle
+share rose by 0.003 pJ, about 1 nA at tt, which is taken to be the leakage of
+the start-up logic, and the switching share by 0.002 pJ. weak_read at
+ss_cold and 70 C raised DONE in every warm-up read, which closes the case of
+note 3.15.
