@@ -47,51 +47,95 @@ race at three line time constants at ss_cold. t0 is then 0.73 us at tt and
 1.4 DONE ahead of DOUT
 ----------------------
 
-DONE was taken from the detector output EN through two inverters. In the
+DONE is taken from the detector output EN through two inverters. In the
 waveforms of the first cut DOUT settled 0.4 to 3.2 ns after DONE, and in a
 balanced race the mirrors kept pulling both race nodes down until WLEN fell.
 The winner dipped to about 0.5 V while the latch resolved, both NAND inputs
 of the SR latch were low together, and DOUT pulsed high for 2.5 ns after
 DONE. A sequencer or tester that latches DOUT on DONE would read such a race
-wrong, and the trim search reads exactly these races.
+wrong, and the trim search reads exactly these races. sa_read now measures
+both effects at eight supply phases (section 4.1), and the first cut fails
+both of its rows at every corner, so sa_done_after_dout and
+sa_dout_crossings stand in signoff/pending.
 
-VL and VR now reach the SR latch through two inverters of one size each, so
-the latch's state loads both race nodes alike. Each mirror output has a
-second series switch driven by EN's first inverter, which stops the pull at
-the decision. DONE comes from an AOI22 of the set and reset lines with the
-DOUT pin and its inverse, so it rises only once DOUT shows the decision.
+A repaired sense amplifier was built and runs on the short bench at every
+corner, but it stops the column transient, so the column still carries the
+first cut. In the repair VL and VR reach the SR latch through two inverters
+of one size each, so the latch's state loads both race nodes alike. Each
+mirror output has a second series switch driven by EN's first inverter,
+which stops the pull at the decision. DONE comes from an AOI22 of the set
+and reset lines with the DOUT pin and its inverse, followed by five
+inverters, so it rises only once DOUT shows the decision. Set is
+NOR(VL high, VR fallen) and reset the mirror image, so the other side's fall
+stage blocks each gate before its own side's high stage can open it, and the
+SR latch is a NOR pair whose q side pulls down harder, so that q powers up
+low. The added part of the netlist is given below.
 
-The first version of the fix set the latch with NAND(VL fallen, VR high),
-the VR high signal being the second inverter of the VR buffer. At fs_cold a
-balanced race still dragged both race nodes to 0.44 V together as the latch
-tails opened, because a latch enabled with both nodes at one voltage falls
-toward its own trip point before it splits. Both fall stages switched one
-inverter ahead of the high stages, and the active-low set and reset both
-dipped from 1.11 V to 0.7 to 0.9 V for about 0.1 ns. With that version sa_read also stopped with
-"timestep too small" at node vdd at a balanced decision at fs_cold and
-ss_cold, at a 5 ns step cap. Set is now NOR(VL high, VR fallen) and reset
-the mirror image, so the other side's fall stage blocks each gate before its
-own side's high stage can open it, and the SR latch is a NOR pair. sa_read
-then ran through at all five corners.
+::
 
-The NOR pair then stopped column_read at tt with "timestep too small" at
-0.43 us, while the supply ramped through 0.55 V. The waveform showed both
-inputs of the pair low and q and qb both near 0.2 to 0.4 V, so the pair was
-still resolving its power-up state when it snapped. The NMOS that pulls q
-down from qb is now 0.45 um wide against 0.30 um on the other side, so q
-powers up low. A NAND pair driven through one more inverter on each side
-also passed the ramp, but stopped sa_read at fs_cold and ss_cold and
-column_read at tt at 55 us, each at a latch decision. With the power-up bias
-column_read at tt passed the ramp and stopped at 30 us, again at a decision
-and again naming the first spot's gate node. The first version of the fix
-stopped column_read at tt at 35 us in the same way. The first cut's column
-ran through at tt in a run made at the same time, so this case is open
-(note 3.17).
+  xsel    swl    enb    mirl  VSS  sg13_lv_nmos w=0.30u l=0.13u
+  xser    swr    enb    mirr  VSS  sg13_lv_nmos w=0.30u l=0.13u
+  xbl1n   vlfall VL     VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u
+  xbl1p   vlfall VL     VDD   VDD  sg13_lv_pmos w=0.60u l=0.13u
+  xbl2n   vlhigh vlfall VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u
+  xbl2p   vlhigh vlfall VDD   VDD  sg13_lv_pmos w=0.60u l=0.13u
+  (the same buffer on VR gives vrfall and vrhigh)
+  xst1p   stp    vlhigh VDD   VDD  sg13_lv_pmos w=0.60u l=0.13u
+  xst2p   set    vrfall stp   VDD  sg13_lv_pmos w=0.60u l=0.13u
+  xst1n   set    vlhigh VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u
+  xst2n   set    vrfall VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u
+  (reset is the same gate on vrhigh and vlfall)
+  xsq1p   sqp    reset  VDD   VDD  sg13_lv_pmos w=0.60u l=0.13u
+  xsq2p   q      qb     sqp   VDD  sg13_lv_pmos w=0.60u l=0.13u
+  xsq1n   q      reset  VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u
+  xsq2n   q      qb     VSS   VSS  sg13_lv_nmos w=0.45u l=0.13u
+  (qb is the same gate on set and q, with 0.30 um NMOS)
+  xdsn    doutb  DOUT   VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u
+  xdsp    doutb  DOUT   VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u
+  xag1n   pending set   agn1  VSS  sg13_lv_nmos w=0.30u l=0.13u
+  xag2n   agn1   DOUT   VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u
+  xag3n   pending reset agn2  VSS  sg13_lv_nmos w=0.30u l=0.13u
+  xag4n   agn2   doutb  VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u
+  xag1p   agp    set    VDD   VDD  sg13_lv_pmos w=0.60u l=0.13u
+  xag2p   agp    DOUT   VDD   VDD  sg13_lv_pmos w=0.60u l=0.13u
+  xag3p   pending reset agp   VDD  sg13_lv_pmos w=0.60u l=0.13u
+  xag4p   pending doutb agp   VDD  sg13_lv_pmos w=0.60u l=0.13u
+  (five inverters of 0.30 um, the last PMOS 0.60 um, from pending to DONE)
 
-With two inverters behind the completion gate, DONE rose only 0.09 ns after
-DOUT had settled at tt, so five are used. DONE now rises 0.12 ns (ff_hot) to
-0.31 ns (ss_cold) after DOUT has settled, and DOUT crosses VDD/2 once a read
-at every corner and supply phase (section 4.1).
+On the short bench the repair gave DONE 0.12 ns (ff_hot) to 0.31 ns
+(ss_cold) after DOUT had settled, and DOUT crossed VDD/2 once a read at every
+corner and supply phase (signoff sim of sa_read with the repair, schematic,
+each corner). With two inverters behind the completion gate DONE rose only
+0.09 ns after DOUT at tt, which is why five are used.
+
+The versions of the repair and the column runs that were tried are listed
+below. Each column run is signoff sim of column_read at tt, schematic, and
+every stop was "timestep too small" at a latch decision, named at the first
+spot's gate node (note 3.4).
+
+1. NAND(VL fallen, VR high) for set. At fs_cold a balanced latch dragged
+   both race nodes to 0.44 V together as its tails opened, set and reset
+   both dipped to 0.7 to 0.9 V for about 0.1 ns, and sa_read stopped at
+   fs_cold and ss_cold. The column stopped at 35 us.
+2. NOR set and reset with a symmetric NOR SR latch. sa_read ran at every
+   corner, but the column stopped at 0.43 us on the supply ramp, with q and
+   qb both at 0.2 to 0.4 V, resolving their power-up state.
+3. The q side pulled down harder, so q powers up low. The column passed the
+   ramp and stopped at 30 us. A NAND SR latch behind one more inverter a
+   side stopped it at 55 us.
+4. Version 3 with the start-up path of section 2. Stopped at 8.57 us with
+   1 fF of wire load on every logic node of the sense amplifier, and at
+   8.53 us with an always-on 0.15/3 um PMOS in each word-line pull-up.
+5. Version 4 with a 3 um long enable PMOS in each word-line driver, so that
+   WLB rises in 4 to 6 ns. The column ran through at tt with every bit
+   right, but at 0.540 pJ a read against 0.413 pJ, and no other corner was
+   run.
+6. Version 4 with the series pull-up and a 5 ns step cap in place of 10 ns
+   stopped at 25.3 us, and with vntol = 1e-6 at 13.0 us.
+
+The repair therefore waits for a column transient that runs through its
+decisions at every corner. The first cut's column ran through at tt in a run
+made at the same time.
 
 2 Bias
 ======
@@ -127,16 +171,56 @@ rest and warm-up reads 1 to 3 raised no DONE (ngspice run of the power_up
 deck outside signoff, schematic, ss_cold). At tt the lines were 5.4 mV low
 and reads 1 and 2 raised no DONE (signoff sim of power_up, schematic, tt).
 
-The trim DAC now carries a start-up path, held by a latch that powers up in
-its start state. A long PMOS charger pushes current into VBN until an lv NMOS
-on VBN trips, below VBN's rest at every corner, and a short hv NMOS of about
-eight 4 nA units pulls on VBP. IB then runs about nine times its rest value,
-so the lines fill within a read. The latch is released by the DONE of the
-second read. The first read's DONE is ignored, because it fires about 0.5 us
-after power-up at every corner, from VL and VR that were precharged while
-the supply was still ramping. After the release VBP and the lines relax to
-rest within about 3 us. The path adds 31 devices, four of them MIMs, and once
-released it draws only the leakage of its logic. Section 6 gives the result.
+A start-up path was designed for the trim DAC, held by latches that power
+up in their start state. A long PMOS charger pushes current into VBN until
+an lv NMOS on VBN trips, below VBN's rest at every corner, and a short hv
+NMOS of about eight 4 nA units pulls on VBP. IB then runs about nine times
+its rest value, so the lines fill within a read. The latches are released
+by the DONE of the second read. The first read's DONE is ignored, because it
+fires about 0.5 us after power-up at every corner, from VL and VR that were
+precharged while the supply was still ramping. After the release VBP and the
+lines relax to rest within about 3 us. The path adds 31 devices, four of them
+MIMs, and once released it draws only the leakage of its logic. It takes CLK
+and DONE as two more logic ports of the trim DAC. Section 6 gives its result
+on the power_up bench, where it met both start-up rows at every corner.
+
+With the path in the column, column_read stopped at three corners, as note
+3.19 describes, so the column still carries the first cut's bias and the
+start-up rows stay open. The path is given below.
+
+::
+
+  xprimed_p1  primed_n   primed    VDD        VDD  sg13_lv_pmos w=0.3u  l=0.13u
+  xprimed_n1  primed_n   primed    VSS        VSS  sg13_lv_nmos w=0.3u  l=0.13u
+  xprimed_p2  primed     primed_n  VDD        VDD  sg13_lv_pmos w=0.15u l=1u
+  xprimed_n2  primed     primed_n  VSS        VSS  sg13_lv_nmos w=0.15u l=1u
+  xprimed_set primed     CLK       VDD        VDD  sg13_lv_pmos w=0.6u  l=0.13u
+  xarmed_p1   armed_n    armed     VDD        VDD  sg13_lv_pmos w=0.3u  l=0.13u
+  xarmed_n1   armed_n    armed     VSS        VSS  sg13_lv_nmos w=0.3u  l=0.13u
+  xarmed_p2   armed      armed_n   VDD        VDD  sg13_lv_pmos w=0.15u l=1u
+  xarmed_n2   armed      armed_n   VSS        VSS  sg13_lv_nmos w=0.15u l=0.5u
+  xarmed_s1   armed_n    CLK       armed_mid  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+  xarmed_s2   armed_mid  primed    VSS        VSS  sg13_lv_nmos w=0.6u  l=0.13u
+  xarmed_ch   armed_n    VDD       cap_cmim   w=3u l=3u
+  xarmed_cl   armed      VSS       cap_cmim   w=3u l=3u
+  xrun_p1     start      run       VDD        VDD  sg13_lv_pmos w=0.3u  l=0.13u
+  xrun_n1     start      run       VSS        VSS  sg13_lv_nmos w=0.3u  l=0.13u
+  xrun_p2     run        start     VDD        VDD  sg13_lv_pmos w=0.15u l=1u
+  xrun_n2     run        start     VSS        VSS  sg13_lv_nmos w=0.15u l=0.5u
+  xrun_s1     start      DONE      run_mid    VSS  sg13_lv_nmos w=0.6u  l=0.13u
+  xrun_s2     run_mid    armed     VSS        VSS  sg13_lv_nmos w=0.6u  l=0.13u
+  xrun_ch     start      VDD       cap_cmim   w=3u l=3u
+  xrun_cl     run        VSS       cap_cmim   w=3u l=3u
+  xrun_bp     enable_n   start     VDD        VDD  sg13_lv_pmos w=0.3u  l=0.13u
+  xrun_bn     enable_n   start     VSS        VSS  sg13_lv_nmos w=0.15u l=0.5u
+  xvbn_load   vbn_low    enable_n  VDD        VDD  sg13_lv_pmos w=0.15u l=10u
+  xvbn_sense  vbn_low    IREF      VSS        VSS  sg13_lv_nmos w=0.15u l=1u
+  xvbn_ip     charge_n   vbn_low   VDD        VDD  sg13_lv_pmos w=0.15u l=0.5u
+  xvbn_in     charge_n   vbn_low   VSS        VSS  sg13_lv_nmos w=0.15u l=0.5u
+  xvbn_gate   charge_mid enable_n  VDD        VDD  sg13_hv_pmos w=0.3u  l=0.4u
+  xvbn_charge IREF       charge_n  charge_mid VDD  sg13_lv_pmos w=0.15u l=4u
+  xboost      VBP        IREF      boost_mid  VSS  sg13_hv_nmos w=2u    l=2.5u
+  xboost_gate boost_mid  start     VSS        VSS  sg13_hv_nmos w=0.3u  l=0.45u
 
 2.4 Start latch powered up in its run state
 -------------------------------------------
@@ -145,7 +229,7 @@ In the first version of the start-up path the gates of the charger's load
 and enable PMOS sat on the latch's run node. Their channels, tied to VDD,
 coupled that node up with the supply ramp, and at tt the latch came up in
 its run state (0.25 V on run at 0.3 us with VDD at 0.30 V), so the path never
-acted. The charger is now driven through an inverter from the start node,
+acted. The charger was then driven through an inverter from the start node,
 and a 13 fF MIM on each node of the run and armed latches pulls the start
 side toward VDD and the other side toward VSS on the ramp.
 
@@ -156,9 +240,9 @@ The first start-up path switched the VBP boost and the VBN charger off with
 minimum lv devices. Once released, the lv NMOS under the boost still leaked
 enough through the boost device to pull on VBP, which sat 1.0 mV lower at
 ff_hot and moved the line's rest by 0.9 mV, about 0.1 nA of IB (ngspice runs
-of the power_up deck outside signoff, schematic, ff_hot). Both switches are
-now minimum hv devices, whose higher threshold leaves VBP and the lines at
-the rest that they had without the start-up path.
+of the power_up deck outside signoff, schematic, ff_hot). Both switches
+became minimum hv devices, whose higher threshold leaves VBP and the lines
+at the rest that they had without the start-up path.
 
 3 Simulation
 ============
@@ -363,6 +447,40 @@ time point came out as 0 with no failed measure, so the deck printed a line
 time point of the transient and prints no distance when the run stopped
 before the rest window.
 
+3.19 Column transient stops after a change to the column
+--------------------------------------------------------
+
+The first cut's column_read runs through at every corner only in the exact
+state of its last sign-off run. With the start-up path of note 2.3 in the
+trim DAC, IREF joined to VBN without the pass gate, and every read placed at
+the worst supply phase of sa_read (the square wave rising 6.25 ns before
+each CLK fall), column_read stopped with "timestep too small" at ss_cold
+(30.4 us), fs_cold (15.4 us) and ff_hot (72.9 us), and ran through at tt and
+sf_hot with every bit right (signoff sim of column_read, schematic, each
+corner). Every stop fell at a latch decision and named the first spot's gate
+node, as in note 3.4 and in the runs of the repaired sense amplifier (note
+1.4). A dump of the fs_cold run up to the stop showed EN rising through
+0.28 V and VR falling through 0.55 V in a strong read, with steps of 0.6 to
+0.9 ns until the last one collapsed, and no node outside the latch moving
+fast.
+
+Simulator settings tried on the stopped runs, each at one corner, are listed
+below. None of them ran every corner.
+
+- rshunt = 1e12 let the fs_cold run through, but stopped ss_cold at 55.5 us
+  and the repaired column at tt at 47.9 us.
+- KLU in place of the sparse solver stopped ss_cold at 10.4 us.
+- pivrel = 1e-2 stopped fs_cold at the same 15.4 us.
+- A 5 ns step cap and vntol = 1e-6 moved the stops of the repaired column to
+  25.3 us and 13.0 us.
+- trtol = 1 ran the repaired column at tt for more than 20 minutes without
+  finishing, and signoff stopped it.
+
+Until the column transient runs through its decisions whatever the circuit,
+the column is kept in the state of the last sign-off run, and the start-up
+path, the joined IREF net, the repaired sense amplifier and the worst-phase
+placement of the column reads wait outside it.
+
 4 Race and line time constants
 ==============================
 
@@ -424,80 +542,76 @@ at a period of 2.5125 us. The weak reads alternate between the dummy with a
 5 nA spot on BL and a second cell with a 5 nA spot on BLB at 2.50625 us, so
 each weak read follows one of the opposite value, DOUT moves in every weak
 read, and each side steps through eight phases. The first read of each
-transient starts from the operating point. Table 2 gives the worst of each
-figure with its phase, and the first read of each kind at phase 0 for
-comparison with Table 1 (signoff sim of sa_read, schematic, each corner).
-tt, ff_hot and sf_hot ran at a 5 ns step cap, and ss_cold and fs_cold
-stopped there and ran at 3 ns (note 3.17). DONE after DOUT is the smallest
+transient starts from the operating point. DONE after DOUT is the smallest
 time from DOUT settling to DONE rising over all 24 reads, and the crossing
 count adds every crossing of VDD/2 by DOUT beyond the first in each read.
 
-.. list-table:: Table 2. Short bench at the worst supply phase
+Table 2 gives the worst of each figure with its phase for the column's sense
+amplifier, the first cut (signoff sim of sa_read, schematic, each corner,
+2026-12-23). The last column is the step cap on which the run went through
+(note 3.17).
+
+.. list-table:: Table 2. Short bench at the worst supply phase, first cut
    :header-rows: 1
 
    * - Corner
      - t0 (ns)
      - t0 phase (ns)
-     - t0 at phase 0 (ns)
      - Weak read (ns)
      - Weak read phase (ns)
-     - BL weak read at phase 0 (ns)
      - DONE after DOUT (ns)
      - Extra DOUT crossings
+     - Step cap (ns)
    * - tt
-     - 969
+     - 968
      - 37.5
-     - 732
      - 205
      - 6.25 (BLB)
-     - 195
-     - 0.181
-     - 0
+     - -4.25
+     - 6
+     - 5
    * - ss_cold
-     - 1620
+     - 1603
      - 25
-     - 1318
-     - 503
+     - 501
      - 6.25 (BLB)
-     - 437
-     - 0.314
-     - 0
+     - -8.20
+     - 7
+     - 5
    * - ff_hot
-     - 395
-     - 25
-     - 263
-     - 89.7
+     - 400
+     - 12.5
+     - 90.0
      - 12.5 (BL)
-     - 79.0
-     - 0.118
-     - 0
+     - -3.13
+     - 8
+     - 5
    * - sf_hot
-     - 741
+     - 738
      - 37.5
-     - 551
      - 284
      - 18.75 (BLB)
-     - 231
-     - 0.240
-     - 0
+     - -6.23
+     - 8
+     - 5
    * - fs_cold
-     - 1217
+     - 1208
      - 12.5
-     - 939
-     - 332
+     - 331
      - 50 (BL)
-     - 306
-     - 0.231
-     - 0
+     - -5.39
+     - 6
+     - 3
 
-The first balanced read, from the operating point at phase 0, lies within
-30 ns of the first cut's t0, and the first BL weak read within 4 ns of its
-weak read (Table 1). The worst balanced read is 130 ns (ff_hot) to 300 ns
-(ss_cold) slower. Each worst read follows another read, and this bench does
-not separate the supply phase from the state that the read before leaves on
-VBN and the lines. At ss_cold the worst weak read is the BLB read at 6.25 ns,
-and the worst BL read falls at 12.5 ns. The 2000 ns limit on t0 holds at
-ss_cold with 380 ns to spare.
+The worst balanced race is 130 ns (ff_hot) to 310 ns (ss_cold) slower than
+the first cut's phase-locked t0 of Table 1, and the 2000 ns limit holds at
+ss_cold with about 400 ns to spare. The worst weak read is 10 to 70 ns
+slower. Each worst read follows another read, so the bench does not
+separate the supply phase from the state that the read before leaves on VBN
+and the lines. DONE leads DOUT by 3.1 to 8.2 ns at the worst phase, and
+DOUT crosses VDD/2 again in balanced races, which are the failures of note
+1.4. With the repair of note 1.4 the same bench gave t0 of 969 ns at tt and
+1620 ns at ss_cold, DONE 0.12 to 0.31 ns after DOUT and no extra crossing.
 
 5 Crossings of the ranges
 =========================
@@ -544,11 +658,16 @@ from the start. It makes the four warm-up reads on the dummy row, reads a
 5 nA cell on BL and then one on BLB, and returns to the dummy for two more
 reads. Each line level is the 100 ns average, one supply period, that ends
 as CLK falls, and rest is that level before the third read after the weak
-reads. Table 3 gives the result of `signoff sim` of power_up at each
-corner (schematic). Every
-warm-up read raised DONE and both weak reads were right at every corner.
-The first DONE is the one from the precharge on the ramping supply, which
-the start latch ignores.
+reads. On the column as it stands, with the first cut's bias, warm-up reads
+raised no DONE and the lines were far from rest at the first weak read: 2
+wrong reads and 5.04 mV at tt, 3 wrong reads and 70.9 mV at ss_cold (signoff
+sim of power_up, schematic, 2026-12-23). Both weak reads were right.
+
+Table 3 gives the result of `signoff sim` of power_up at each corner with
+the start-up path of note 2.3 in the trim DAC (schematic). Every warm-up read
+raised DONE and both weak reads were right at every corner. The first DONE
+is the one from the precharge on the ramping supply, which the start latch
+ignores.
 
 .. list-table:: Table 3. Start-up figures of the power_up bench
    :header-rows: 1
@@ -591,10 +710,10 @@ the start latch ignores.
      - 151
 
 The run times were taken on a machine shared with other simulations. Alone,
-the same deck ran in 100 to 130 s a corner. In the same state of the design,
-column_read at tt read every bit right with 0.413 pJ a read, against
-0.408 pJ for the design before the start-up path in the same run. The idle
-share rose by 0.003 pJ, about 1 nA at tt, which is taken to be the leakage of
-the start-up logic, and the switching share by 0.002 pJ. weak_read at
-ss_cold and 70 C raised DONE in every warm-up read, which closes the case of
-note 3.15.
+the same deck ran in 100 to 130 s a corner. With the path, column_read at tt
+read every bit right with 0.413 pJ a read, against 0.408 pJ without it in
+the same run. The idle share rose by 0.003 pJ, about 1 nA at tt, which is
+taken to be the leakage of the start-up logic, and the switching share by
+0.002 pJ. weak_read at ss_cold and 70 C raised DONE in every warm-up read.
+With the path and the worst-phase placement together, column_read stopped
+at three other corners (note 3.19), so the path is not in the column yet.

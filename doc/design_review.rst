@@ -4,7 +4,9 @@ wisbit design review findings
 
 The architecture of the read column was reviewed before design work started,
 in three rounds. Each round worked concrete failing cases through the plan and
-the architecture was changed to remove them. The table below keeps the project's
+the architecture was changed to remove them. Findings DR17 to DR24 came from
+a later reading of the first cut's netlists and waveforms, and DR25 to DR34
+from readings of the plan for the remaining work and of its work orders. The table below keeps the project's
 own record of each finding, the fix that the design carries, and the test or
 run that covers it. A finding whose test or run does not exist yet is marked
 open, and the missing part is listed in signoff/pending.
@@ -65,8 +67,7 @@ Table 1 lists the findings in the order in which they were raised.
      - A read that never decided left DOUT at the previous bit and passed.
      - DONE is sampled with DOUT, and a read without DONE is wrong.
      - column_read counts reads without DONE as wrong and prints
-       undecided_reads, and its stand-in test has a read without DONE. The
-       planted circuit fault on the SR latch must fail read_typical. A
+       undecided_reads, and its stand-in test has a read without DONE. A
        planted fault without DONE is open (design notes, 3.9), and so is the
        sequencer bench.
    * - DR6
@@ -142,6 +143,143 @@ Table 1 lists the findings in the order in which they were raised.
      - The planted faults were costed too low.
      - Each fault is aimed at a short bench and costed on its own.
      - The CI log records the run time of each configuration.
+   * - DR17
+     - serious
+     - The bias was not settled when the key read started. The first three
+       warm-up reads raised no DONE at tt and ss_cold, and the first weak
+       read at ss_cold started with BL 9.9 mV (about 1.45 nA) from rest.
+     - Open. A start-up path in the trim DAC, held by latches that power up
+       in their start state and released by the second read's DONE, charges
+       VBN and pulls VBP with about eight IREF units. It meets both start-up
+       rows at every corner, but with it in the column the column transient
+       stopped (design notes, 2.3 and 3.19), so the column keeps the first
+       cut.
+     - power_up at every corner, from a supply ramp with IREF starting,
+       prints wrong_reads for start_up and each line's distance from rest at
+       the first weak read for the project's row start_up_rest. The first
+       cut fails both, and signoff/pending lists them.
+   * - DR18
+     - serious
+     - Every bench locked the supply square wave to the read clock, so the
+       printed race and weak read times were not the worst phase.
+     - sa_read takes every race at eight phases of the square wave, 12.5 ns
+       apart. Placing the column reads at the worst weak-read phase is open
+       with the column transient (design notes, 3.19).
+     - sa_read prints the worst t0 and weak read time with their phases at
+       every corner, and sa_race_time holds the worst t0. signoff/pending
+       lists the column's phase.
+   * - DR19
+     - serious
+     - DONE rose up to 3.2 ns before DOUT settled, and in a balanced race
+       DOUT pulsed after DONE.
+     - Open. A repaired sense amplifier takes DONE from the settled decision,
+       feeds the SR latch through identical buffers and turns the mirror
+       outputs off from EN's first inverter. It meets both rows on the short
+       bench but stops the column transient (design notes, 1.4), so the
+       column keeps the first cut.
+     - sa_read prints done_after_dout_ns and dout_crossings over every phase
+       of the balanced race and both weak reads. The first cut fails the
+       project's rows sa_done_after_dout and sa_dout_crossings at every
+       corner, and signoff/pending lists both.
+   * - DR20
+     - moderate
+     - The word line's rising edge kicks the read cell's gate node above
+       VPUF, so an intact oxide sees up to 1.55 V at ff_hot.
+     - Open. The word-line drivers' rising edge is to be shaped.
+     - Open. oxide_headroom_v in column_read and sa_read is not built yet,
+       and signoff/pending lists it.
+   * - DR21
+     - minor
+     - The line just read is 0.18 to 0.20 nA from rest at the next read.
+     - None, the error budget holds it.
+     - column_read's weak reads each follow a 200 nA read of the other
+       value.
+   * - DR22
+     - minor
+     - The mirror gain is 4.7 to 5.6, not 4, because of the diode's drain
+       bias.
+     - The model fits the gain of each side.
+     - Open with the model, which signoff/pending lists.
+   * - DR23
+     - moderate
+     - EN's swing on the detector sink moves VBN, and so IB, by about 2.5 %
+       at the next read.
+     - Open. The sink is to be isolated from EN.
+     - Open. sa_read's VBN figure of two reads in one transient is not
+       built yet, and signoff/pending lists it.
+   * - DR24
+     - moderate
+     - The trim DAC tied IREF to VBN through an always-on pass gate.
+     - IREF is to be the trim DAC's only bias port, with wisbit_column
+       joining the sense amplifier's VBN to the IREF net. Open with the
+       column transient (design notes, 3.19).
+     - signoff/pending lists it. LVS of the drawn trim DAC comes with its
+       drawing.
+   * - DR25
+     - serious
+     - Once the sense amplifier is drawn, a circuit fault in its schematic
+       changes nothing that is simulated.
+     - The planted circuit fault is a predecoder slip in puf_wl_decoder,
+       which stays schematic. The fault that moves a model figure comes
+       with the model.
+     - The planted decoder fault must fail decoder_select in every CI run.
+   * - DR26
+     - serious
+     - sa_offset and column_read cost more CPU than the plan allows.
+     - Open. Bisection to 0.1 nA and the other savings are still to come.
+     - The CI log's run times. sa_offset_time and column_read_time stay in
+       signoff/pending.
+   * - DR27
+     - serious as written
+     - A logic fault that compares each read with the previous one cannot
+       be caught.
+     - The logic fault ignores a read without DONE.
+     - Open with the sequencer, which signoff/pending lists.
+   * - DR28
+     - moderate
+     - The sequencer bench cannot take fitted parameters from another run.
+     - The bench runs the model on nominal values given as stimulus.
+     - Open with the sequencer.
+   * - DR29
+     - moderate
+     - The sequencer was never simulated with the transistors.
+     - column_read is to be driven by the sequencer through d_cosim.
+     - Open with the sequencer.
+   * - DR30
+     - serious
+     - A predecoder slip left rows without edges, and wl_decoder stopped
+       before it printed wrong_outputs, so the fault was an error and not a
+       catch.
+     - wl_decoder counts an addressed line that never falls as wrong,
+       prints wrong_outputs, and leaves out only the edge figures.
+     - The planted decoder fault fails decoder_select, and the stand-in
+       tests of wl_decoder cover a stuck row and a shared row.
+   * - DR31
+     - serious
+     - Analog configurations without layouts would leave pending rows that
+       cover nothing.
+     - The analog configurations come with the drawing, and the locked
+       limits of both blocks sit unused in signoff/ until then.
+     - CI green with the lock copied.
+   * - DR32
+     - serious
+     - sa_read starts every read from a fresh operating point, so VBN's
+       distance from rest at a second read could never fail.
+     - Two reads back to back in one transient.
+     - Open with DR23.
+   * - DR33
+     - serious
+     - A crossings configuration in signoff/ would run in CI at every row.
+     - The crossings configuration lives under crossings/.
+     - Open. The crossings of the short benches run again after the
+       remaining repairs, and signoff/pending lists them.
+   * - DR34
+     - moderate
+     - The intact-oxide bound could not be one row across corners of
+       different supply.
+     - oxide_headroom_v, the corner's vdd plus 30 mV less the largest bias,
+       held at or above zero.
+     - Open with DR20.
 
 2 Recorded runs
 ===============

@@ -44,7 +44,7 @@ The table below holds the figures of the whole sign-off run of 2026-12-22 (`make
 | weak_2na_hot (stretch) | 0 bits wrong | 0 | ss_cold, 70 C | met, schematic |
 | noise_margin (stretch) | at least 6 sigma | 24.8 sigma at ff_hot | all five | met, estimate from .noise |
 
-The start-up rows (start_up and the project's start_up_rest) came after that run. Their figures from `signoff sim` of power_up at each corner are in the design notes, section 6, and no whole sign-off run has been made with them yet.
+The column and its benches are unchanged since that run, so its figures stand. The start-up rows (start_up and the project's start_up_rest) came after it and are not met yet. From power-up the first cut's warm-up reads raise no DONE (2 at tt, 3 at ss_cold) and its lines start the first weak read 5.04 mV (tt) and 70.9 mV (ss_cold) from rest, against 0.7 mV (signoff sim of power_up, schematic, 2026-12-23). A start-up path that meets both rows at every corner exists, but with it in the column the column transient stopped at three corners, so it waits outside the column (design notes, 2.3 and 3.19).
 
 The offset figures at each corner are given below. The pre-trim offset is the toggle point of a static test current at code 0, the residual is the same at the code that the trim procedure found at 27 C and 1.2 V, and the last column counts wrong or undecided reads of a 5 nA spot on either line at that code.
 
@@ -58,7 +58,7 @@ The offset figures at each corner are given below. The pre-trim offset is the to
 
 Every sample kept its mismatch draw across the change from 27 C and 1.2 V to the corner, no trim ran to the end of its range, and the trim step seen at the latch lay between 0.35 and 0.65 nA. A sample took 12 to 17 reads. Over the 200 runs, 33 reads stopped with "timestep too small" and were repeated on a finer step (design notes, 3.12).
 
-The project adds rows of its own. The zero-difference race on the dummy pair (sa_read.t0_ns) lasts 729 ns at tt and 1292 ns at ss_cold, its worst corner, against 2000 ns. Since then sa_read takes t0 at the worst of eight supply phases, where it is 969 ns at tt and 1620 ns at ss_cold, and DONE rises 0.12 to 0.31 ns after DOUT has settled with no extra DOUT crossing (signoff sim of sa_read, schematic, each corner; design notes, 4.1). The smallest trim step as the latch sees it (trim_transfer) is 0.465 nA at fs_cold (0.490 nA at its best corner), and no step is negative. The decoder selects every row with no wrong output, and its slowest word-line edge is 0.35 ns at ss_cold against 10 ns.
+The project adds rows of its own. The zero-difference race on the dummy pair (sa_read.t0_ns) lasted 729 ns at tt and 1292 ns at ss_cold in that run. sa_read now takes it at the worst of eight supply phases, where it is 968 ns at tt and 1603 ns at ss_cold, its worst corner, against 2000 ns. At the same phases the first cut's DONE rises 3.1 to 8.2 ns before DOUT has settled and DOUT crosses VDD/2 again in balanced races, so the rows sa_done_after_dout and sa_dout_crossings are open (signoff sim of sa_read, schematic, each corner, 2026-12-23; design notes, 1.4 and 4.1). The smallest trim step as the latch sees it (trim_transfer) is 0.465 nA at fs_cold (0.490 nA at its best corner), and no step is negative. The decoder selects every row with no wrong output, and its slowest word-line edge is 0.35 ns at ss_cold against 10 ns.
 
 The read energy at tt splits into 0.117 pJ of bias and 0.291 pJ of switching. By pin it is 0.319 pJ into VDD, 0.028 pJ into VPUF and 0.060 pJ into the IREF source.
 
