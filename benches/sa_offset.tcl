@@ -13,7 +13,7 @@ source [file join $root lib trim.tcl]
 set trimTemp    27
 set trimVdd     1.2
 set searchStep  0.4
-set resolution  0.05
+set resolution  0.1
 set maxWiden    3
 set spotCurrent 5e-9
 set tfall       20e-9

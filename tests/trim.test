@@ -365,8 +365,9 @@ proc run_bench {name core {temp 0} {vdd 1.08} {seed ".option seed=1"}} {
     return [dict create status $status figures $figures output $output]
 }
 
+# sa_offset bisects to 0.1 nA
 proc near {figures name expected} {
-    expr {abs([dict get $figures $name] - $expected) <= 0.05}
+    expr {abs([dict get $figures $name] - $expected) <= 0.1}
 }
 
 test bench-1.1 {positive stand-in offset} -body {
@@ -376,7 +377,7 @@ test bench-1.1 {positive stand-in offset} -body {
         [dict get $figures trim_saturated] [near $figures pretrim_offset_na -0.43] \
         [near $figures residual_offset_na 1.07] [dict get $figures weak_errors] \
         [dict get $figures mismatch_kept] [dict get $figures reads]
-} -result {0 -3 0 1 1 0 1 17}
+} -result {0 -3 0 1 1 0 1 15}
 
 test bench-1.2 {negative stand-in offset with a widened bracket} -body {
     set core [standin_variant negative.sp ".param sa_ioff=1.33n" ".param sa_ioff=-0.83n"]
@@ -386,7 +387,7 @@ test bench-1.2 {negative stand-in offset with a widened bracket} -body {
         [dict get $figures trim_saturated] [near $figures pretrim_offset_na 1.73] \
         [near $figures residual_offset_na 0.73] [dict get $figures weak_errors] \
         [dict get $figures mismatch_kept] [dict get $figures reads]
-} -result {0 2 0 1 1 0 1 16}
+} -result {0 2 0 1 1 0 1 14}
 
 test bench-1.3 {saturated trim is reported with its residual} -body {
     set core [standin_variant saturated.sp ".param sa_ioff=1.33n" ".param sa_ioff=5.03n"]
@@ -413,7 +414,7 @@ test bench-1.5 {typical corner reuses the trim reads at itest 0 only} -body {
     list [dict get $run status] [dict get $figures trim_code] \
         [near $figures pretrim_offset_na -1.33] [near $figures residual_offset_na 0.17] \
         [dict get $figures mismatch_kept] [dict get $figures reads]
-} -result {0 -3 1 1 1 14}
+} -result {0 -3 1 1 1 13}
 
 test bench-2.1 {stuck amplifier fails with no offset figures} -body {
     set core [standin_variant stuck.sp ".param sa_stuck=0" ".param sa_stuck=1"]
