@@ -89,9 +89,10 @@ proc stimulus::sources {vdd rows phase tiref iref0} {
 # ----------------------------------------------------------------------------
 # Segment boundaries
 # ----------------------------------------------------------------------------
-# One read a segment. Each boundary is placed about 100 ns before its CLK
-# fall, in the middle of a flat part of the square wave, so that it keeps
-# clear of the supply edges as well as of CLK and the address lines.
+# One read a segment. Each boundary is placed in the middle of the last
+# flat part of the square wave that ends 100 ns or more before its CLK fall,
+# so that it keeps clear of the supply edges as well as of CLK and the
+# address lines, and the 100 ns before each CLK fall lie in one segment.
 
 proc stimulus::boundaries {reads phase tstop} {
     variable cycle
@@ -105,7 +106,7 @@ proc stimulus::boundaries {reads phase tstop} {
     for {set read 1} {$read < $reads} {incr read} {
         set target [expr {$read * $cycle + $high - 100e-9}]
         set flat [expr {$delay + $rippleEdge + ($half - $rippleEdge) / 2}]
-        set steps [expr {round(($target - $flat) / $half)}]
+        set steps [expr {floor(($target - $flat) / $half + 1e-9)}]
         lappend boundaries [expr {$flat + $steps * $half}]
     }
     lappend boundaries $tstop

@@ -66,10 +66,14 @@ cwld   wlbd   VSS    10f
 * ----------------------------------------------------------------------------
 * Decisions
 * ----------------------------------------------------------------------------
-* Each pulse rises once a cycle, its delay after the word line opens.
-vdec1  dec1   VSS    pulse(0 1 {thigh+dly_bl} 0.1n 0.1n {tcyc-thigh-dly_bl-1n} {tcyc})
-vdec17 dec17  VSS    pulse(0 1 {thigh+dly_blb} 0.1n 0.1n {tcyc-thigh-dly_blb-1n} {tcyc})
-vdecn  decn   VSS    pulse(0 1 {thigh+dly_other} 0.1n 0.1n {tcyc-thigh-dly_other-1n} {tcyc})
+* The timer counts 1 V a microsecond from the CLK fall and is cleared while
+* CLK is high, so the decisions follow the circuit's state and not the
+* simulator's time, as a segmented run needs.
+btimer VSS    timer  i = v(CLK) < 0.5*v(VDD) ? 1e-6 : -1e-3*v(timer)
+ctimer timer  VSS    1p
+bdec1  dec1   VSS    v = v(timer) > {dly_bl*1e6}
+bdec17 dec17  VSS    v = v(timer) > {dly_blb*1e6}
+bdecn  decn   VSS    v = v(timer) > {dly_other*1e6}
 bdec   dec    VSS    v = v(dum) > 0.5 ? v(decn) :
 +                      (abs(v(adr) - 1) < 0.5) ? v(dec1) :
 +                      (abs(v(adr) - 17) < 0.5) ? v(dec17) : v(decn)
