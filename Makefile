@@ -32,7 +32,7 @@ patterns:
 read: osdi
 	@status=0; \
 	$(SIGNOFF) sim signoff/wisbit.toml column_read --corner tt || status=$$?; \
-	grep '^cell ' build/signoff/wisbit.sim.column_read/spec/column_read/tt/run.log; \
+	grep '^cell ' build/signoff/wisbit.sim.column_read/spec/column_read/tt/command.log; \
 	exit $$status
 
 # ----------------------------------------------------------------------------

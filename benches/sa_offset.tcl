@@ -5,6 +5,8 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib trim.tcl]
+source [file join $root benches spice_run.tcl]
+set spice::bench sa_offset
 
 # ----------------------------------------------------------------------------
 # Settings
@@ -18,27 +20,14 @@ set maxWiden    3
 set spotCurrent 5e-9
 set tfall       20e-9
 
-proc fail {message} {
-    puts stderr "sa_offset: $message"
-    exit 2
-}
-
-proc need {name} {
-    global env
-    if {![info exists env($name)] || $env($name) eq ""} {
-        fail "environment variable $name is not set"
-    }
-    return $env($name)
-}
-
-set header  [file normalize [need SIGNOFF_HEADER]]
-set netlist [file normalize [need SIGNOFF_NETLIST]]
-set rundir  [file normalize [need SIGNOFF_DIR]]
-set cornerVdd  [need SIGNOFF_VDD]
-set cornerTemp [need SIGNOFF_TEMP]
+set header  [file normalize [spice::need SIGNOFF_HEADER]]
+set netlist [file normalize [spice::need SIGNOFF_NETLIST]]
+set rundir  [file normalize [spice::need SIGNOFF_DIR]]
+set cornerVdd  [spice::need SIGNOFF_VDD]
+set cornerTemp [spice::need SIGNOFF_TEMP]
 foreach value [list $cornerVdd $cornerTemp] {
     if {![string is double -strict $value]} {
-        fail "SIGNOFF_VDD and SIGNOFF_TEMP must be numbers, got '$cornerVdd' and '$cornerTemp'"
+        spice::fail "SIGNOFF_VDD and SIGNOFF_TEMP must be numbers, got '$cornerVdd' and '$cornerTemp'"
     }
 }
 
@@ -49,11 +38,11 @@ if {[info exists env(WISBIT_SA_CORE)] && $env(WISBIT_SA_CORE) ne ""} {
 }
 foreach path [list $header $netlist $core] {
     if {![file readable $path]} {
-        fail "input '$path' is missing"
+        spice::fail "input '$path' is missing"
     }
 }
 if {![file isdirectory $rundir]} {
-    fail "run folder '$rundir' is missing"
+    spice::fail "run folder '$rundir' is missing"
 }
 
 # Without a fixed seed the sample's mismatch draw would not repeat.
@@ -61,7 +50,7 @@ set channel [open $header r]
 set headerText [read $channel]
 close $channel
 if {![regexp -nocase -line {^\s*\.options?\s.*\mseed\s*=\s*\d+} $headerText]} {
-    fail "header '$header' sets no .option seed"
+    spice::fail "header '$header' sets no .option seed"
 }
 
 # ----------------------------------------------------------------------------
@@ -80,7 +69,7 @@ close $channel
 cd $rundir
 if {[catch {trim::session_open $deck [file join $rundir sa_offset.err] \
         [file join $rundir sa_offset.out] $rundir} session]} {
-    fail $session
+    spice::fail $session
 }
 
 # ----------------------------------------------------------------------------

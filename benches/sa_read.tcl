@@ -3,7 +3,10 @@
 # sa_read.tcl                  Runs sa_read, repeating a stopped transient
 # ============================================================================
 
-set root [file dirname [file dirname [file normalize [info script]]]]
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $here spice_run.tcl]
+set spice::bench sa_read
 
 # ----------------------------------------------------------------------------
 # Settings
@@ -15,27 +18,9 @@ set stepCaps {5n 3n 2n}
 set figureLine {^[a-z][a-z0-9_]* = [-+0-9.eE]+$}
 set noteLine {^(race at|weak read|read at|DONE after|DOUT crossings|race time|rest voltage|line time constant)}
 
-proc fail {message} {
-    puts stderr "sa_read: $message"
-    exit 2
-}
-
-proc need {name} {
-    global env
-    if {![info exists env($name)] || $env($name) eq ""} {
-        fail "environment variable $name is not set"
-    }
-    return $env($name)
-}
-
-set header  [file normalize [need SIGNOFF_HEADER]]
-set netlist [file normalize [need SIGNOFF_NETLIST]]
-set rundir  [file normalize [need SIGNOFF_DIR]]
-foreach path [list $header $netlist] {
-    if {![file readable $path]} {
-        fail "input '$path' is missing"
-    }
-}
+set header  [spice::need_file [spice::need SIGNOFF_HEADER]]
+set netlist [spice::need_file [spice::need SIGNOFF_NETLIST]]
+set rundir  [file normalize [spice::need SIGNOFF_DIR]]
 
 # ----------------------------------------------------------------------------
 # Deck
@@ -48,19 +33,18 @@ set lines [split $bench \n]
 set body [join [lrange $lines 1 end] \n]
 set core [file join $root benches sa_core.sp]
 if {![regsub -line {^\.include benches/sa_core\.sp$} $body ".include $core" body]} {
-    fail "benches/sa_read.sp does not include benches/sa_core.sp"
+    spice::fail "benches/sa_read.sp does not include benches/sa_core.sp"
 }
 if {![regexp -line {^let stepcap\s+= \S+$} $body]} {
-    fail "benches/sa_read.sp sets no stepcap"
+    spice::fail "benches/sa_read.sp sets no stepcap"
 }
 
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
 
-set retries 0
-set passed 0
-foreach cap $stepCaps {
+proc sa_read_deck {cap} {
+    global body lines header netlist rundir
     regsub -line {^let stepcap\s+= \S+$} $body "let stepcap = $cap" text
     set deck [file join $rundir sa_read_$cap.sp]
     set channel [open $deck w]
@@ -69,26 +53,15 @@ foreach cap $stepCaps {
     puts $channel ".include $netlist"
     puts $channel $text
     close $channel
+    return [list $deck [file join $rundir sa_read_$cap.log]]
+}
 
-    set log [file join $rundir sa_read_$cap.log]
-    set status [catch {exec ngspice -b $deck >& $log} message]
-    set channel [open $log]
-    set output [read $channel]
-    close $channel
-    if {[regexp -nocase {timestep too small} $output]} {
-        puts stderr "sa_read: the run at a $cap step cap stopped, see $log"
-        incr retries
-        continue
-    }
-    if {$status} {
-        fail "ngspice failed at a $cap step cap: $message, see $log"
-    }
-    set passed 1
-    break
+if {[catch {spice::run_through sa_read_deck $stepCaps} run]} {
+    spice::fail $run
 }
-if {!$passed} {
-    fail "every run stopped with timestep too small"
-}
+set output [dict get $run output]
+set cap [dict get $run cap]
+set retries [dict get $run reruns]
 
 # ----------------------------------------------------------------------------
 # Figures

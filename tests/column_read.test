@@ -8,23 +8,43 @@ namespace import tcltest::*
 source [file join [file dirname [file normalize [info script]]] decks.tcl]
 
 # ----------------------------------------------------------------------------
-# Deck on the stand-in column
+# Bench on the stand-in column
 # ----------------------------------------------------------------------------
-# The bench is copied unchanged except for its includes. The two column
-# netlists give way to the stand-in, whose settings are replaced by value.
+# The command bench runs unchanged, with the stand-in in place of the two
+# column netlists. The stand-in's settings are replaced by value.
 
-proc standin_deck {name settings {pattern tests/cases/pattern_default.sp}} {
+proc standin_run {name settings {pattern tests/cases/pattern_default.sp} {extra {}}} {
     global root
     set dir [deck_folder $name]
     set standin [standin_copy $dir tests/cases/column_standin.sp $settings]
-    set replace [dict create \
-        circuits/puf_bitline_pair.sp "" \
-        circuits/wisbit_column.sp "" \
-        tests/cases/pattern_default.sp \
-            ".include [file join $root $pattern]\n.include $standin"]
-    set lines [bench_lines benches/column_read.sp $replace]
-    write_deck $dir $lines [list ".param vdd=1.2" ".temp 27"]
-    return $dir
+    write_deck $dir {title} {}
+    set header [file join $dir header.sp]
+    set out [open $header w]
+    puts $out ".param vdd=1.2\n.temp 27"
+    close $out
+    set netlist [file join $dir netlist.sp]
+    set out [open $netlist w]
+    puts $out "* no blocks"
+    close $out
+    set command [list env SIGNOFF_HEADER=$header SIGNOFF_NETLIST=$netlist \
+        SIGNOFF_DIR=$dir SIGNOFF_CORNER=tt SIGNOFF_VDD=1.2 SIGNOFF_TEMP=27 \
+        SPICE_USERINIT_DIR=$dir WISBIT_COLUMN=$standin WISBIT_PATTERN=$pattern \
+        {*}$extra [info nameofexecutable] [file join $root benches column_read.tcl]]
+    set code 0
+    if {[catch {exec {*}$command 2>@1} output options]} {
+        set code [lindex [dict get $options -errorcode] end]
+        if {![string is integer -strict $code]} {
+            set code 1
+        }
+    }
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> figure value]
+                && [string is double -strict $value]} {
+            dict set figures $figure $value
+        }
+    }
+    return [list $code $figures $output]
 }
 
 # ----------------------------------------------------------------------------
@@ -32,10 +52,11 @@ proc standin_deck {name settings {pattern tests/cases/pattern_default.sp}} {
 # ----------------------------------------------------------------------------
 
 test column-read-known-1 {bits, weak reads and energy of the stand-in} -body {
-    lassign [run_deck [standin_deck known {}]] code figures
+    lassign [standin_run known {}] code figures
     list $code \
         [dict get $figures bits_wrong] \
         [dict get $figures undecided_reads] \
+        [dict get $figures segments] [dict get $figures segment_reruns] \
         [near [dict get $figures weak_read_time_bl_ns] 400 3] \
         [near [dict get $figures weak_read_time_blb_ns] 700 3] \
         [near [dict get $figures weak_read_time_ns] 700 3] \
@@ -46,11 +67,11 @@ test column-read-known-1 {bits, weak reads and energy of the stand-in} -body {
         [near [dict get $figures energy_iref_pj] 0.060 0.001] \
         [near [dict get $figures energy_bias_pj] 0.510 0.005] \
         [near [dict get $figures energy_dynamic_pj] 0.528 0.01]
-} -result {0 2 1 1 1 1 1 1 1 1 1 1 1}
+} -result {0 2 1 36 0 1 1 1 1 1 1 1 1 1 1}
 
 test column-read-known-2 {the worst weak read is found in the other order} -body {
     set settings {dly_bl 700n dly_blb 400n vox_bl 0.55 vox_blb 0.7}
-    lassign [run_deck [standin_deck swapped $settings]] code figures
+    lassign [standin_run swapped $settings] code figures
     list $code \
         [near [dict get $figures weak_read_time_bl_ns] 700 3] \
         [near [dict get $figures weak_read_time_blb_ns] 400 3] \
@@ -63,9 +84,9 @@ test column-read-known-2 {the worst weak read is found in the other order} -body
 # ----------------------------------------------------------------------------
 
 test column-read-no-done {a weak read without DONE gives no weak figures} -body {
-    lassign [run_deck [standin_deck nodone {nodone 1}]] code figures output
+    lassign [standin_run nodone {nodone 1}] code figures output
     list $code \
-        [regexp {weak reads not measured: a weak read has no word-line} $output] \
+        [regexp {weak read not measured: the bl weak read has no word-line} $output] \
         [dict exists $figures weak_read_time_ns] \
         [dict exists $figures weak_oxide_min_v] \
         [dict get $figures bits_wrong] \
@@ -73,10 +94,31 @@ test column-read-no-done {a weak read without DONE gives no weak figures} -body 
 } -result {0 1 0 0 2 1}
 
 test column-read-no-pattern {a missing pattern file gives no figures} -body {
-    set dir [standin_deck nopattern {} tests/cases/pattern_missing.sp]
-    lassign [run_deck $dir] code figures
+    lassign [standin_run nopattern {} tests/cases/pattern_missing.sp] code figures
     list [expr {$code != 0 || [dict size $figures] == 0}] \
         [dict exists $figures bits_wrong]
 } -result {1 0}
+
+# ----------------------------------------------------------------------------
+# Reruns
+# ----------------------------------------------------------------------------
+
+test column-read-rerun {a stopped segment is rerun and counted} -body {
+    set simulator "[info nameofexecutable] [file join $root tests cases stopping_simulator.tcl]"
+    lassign [standin_run rerun {} tests/cases/pattern_default.sp \
+        [list WISBIT_SIMULATOR=$simulator {WISBIT_STOP=segment_05_10n.sp segment_05_3n.sp}]] \
+        code figures
+    list $code [dict get $figures segment_reruns] [dict get $figures bits_wrong] \
+        [near [dict get $figures weak_read_time_bl_ns] 400 3]
+} -result {0 2 2 1}
+
+test column-read-stopped {three stops of one segment fail the bench} -body {
+    set simulator "[info nameofexecutable] [file join $root tests cases stopping_simulator.tcl]"
+    lassign [standin_run stopped {} tests/cases/pattern_default.sp \
+        [list WISBIT_SIMULATOR=$simulator WISBIT_STOP=segment_07_*.sp]] \
+        code figures output
+    list $code [dict exists $figures bits_wrong] \
+        [regexp {every run stopped with timestep too small} $output]
+} -result {2 0 1}
 
 cleanupTests

@@ -1,0 +1,22 @@
+# ============================================================================
+# stopping_simulator.tcl       ngspice stand-in that stops on request
+# ============================================================================
+# Test input only. Called as "tclsh stopping_simulator.tcl -b DECK". A deck
+# whose file name matches a pattern in WISBIT_STOP prints ngspice's stop
+# message and fails, as a run stopped at a latch snap does. Every other deck
+# runs in ngspice.
+
+set deck [lindex $argv end]
+set patterns {}
+if {[info exists env(WISBIT_STOP)]} {
+    set patterns $env(WISBIT_STOP)
+}
+foreach pattern $patterns {
+    if {[string match $pattern [file tail $deck]]} {
+        puts "doAnalyses: TRAN:  Timestep too small; time = 1.5e-06, timestep = 1.25e-20: trouble with node \"n1\""
+        exit 1
+    }
+}
+if {[catch {exec ngspice {*}$argv >@ stdout 2>@ stderr}]} {
+    exit 1
+}
