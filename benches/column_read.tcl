@@ -3,10 +3,7 @@
 # column_read.tcl              Whole-column read of the default pattern
 # ============================================================================
 
-set here [file dirname [file normalize [info script]]]
-set root [file dirname $here]
-source [file join $here segments.tcl]
-source [file join $here column_stimulus.tcl]
+source [file join [file dirname [file normalize [info script]]] column_bench.tcl]
 set spice::bench column_read
 
 # ----------------------------------------------------------------------------
@@ -18,28 +15,11 @@ set spice::bench column_read
 
 set warmup    4
 set cells     32
-set printStep 10n
 set stepCaps  {10n 3n 1n}
-set margin    24e-9
-set pattern   tests/cases/pattern_default.sp
 
-set header  [spice::need_file [spice::need SIGNOFF_HEADER]]
-set netlist [spice::need_file [spice::need SIGNOFF_NETLIST]]
-set rundir  [file normalize [spice::need SIGNOFF_DIR]]
-set vdd     [spice::need_number SIGNOFF_VDD]
-set corner  [spice::need SIGNOFF_CORNER]
-global env
-if {[info exists env(WISBIT_PATTERN)] && $env(WISBIT_PATTERN) ne ""} {
-    set pattern $env(WISBIT_PATTERN)
-}
-set patternPath [spice::need_file [file join $root $pattern]]
-
-# The tests put a stand-in column in place of the two column netlists.
-set columnFiles [list [file join $root circuits puf_bitline_pair.sp] \
-                      [file join $root circuits wisbit_column.sp]]
-if {[info exists env(WISBIT_COLUMN)] && $env(WISBIT_COLUMN) ne ""} {
-    set columnFiles [list $env(WISBIT_COLUMN)]
-}
+set settings [column::settings tests/cases/pattern_default.sp]
+set vdd      [dict get $settings vdd]
+set phase    [dict get $settings phase]
 
 set cycle   $stimulus::cycle
 set high    $stimulus::high
@@ -47,10 +27,6 @@ set reads   [expr {$warmup + $cells}]
 set tstop   [expr {$reads * $cycle + 1e-6}]
 set window  [list [expr {$warmup * $cycle}] [expr {$reads * $cycle}]]
 set idle    [list [expr {$reads * $cycle + 0.5e-6}] [expr {$reads * $cycle + 1e-6}]]
-
-if {[catch {stimulus::phase $corner} phase]} {
-    spice::fail $phase
-}
 
 # ----------------------------------------------------------------------------
 # Stimulus
@@ -69,40 +45,20 @@ for {set read 0} {$read < $reads} {incr read} {
 set sources [stimulus::sources $vdd $rows $phase 1e-6 0]
 set boundaries [stimulus::boundaries $reads $phase $tstop]
 
-set body {}
-foreach path $columnFiles {
-    lappend body ".include [spice::need_file $path]"
-}
-lappend body ".include $patternPath"
-lappend body ".include [file join $here column_fixture.sp]"
-lappend body ".csparam vhalf=[segments::number [expr {$vdd / 2}]]"
-set body [join $body \n]
+set body [column::body $settings [list ".include [dict get $settings pattern]"]]
 
 # ----------------------------------------------------------------------------
 # Measures of one segment
 # ----------------------------------------------------------------------------
-# Times are the segment's own. A read is sampled 5 ns before CLK rises and
-# is wrong without DONE. A failed measure keeps its old value, so each one
-# is preset and checked, and a figure that cannot be measured is left out.
-
-proc local {t ts} {
-    return [segments::number [expr {$t - $ts}]]
-}
+# Times are the segment's own. A read is wrong without DONE. A failed
+# measure keeps its old value, so each one is preset and checked, and a
+# figure that cannot be measured is left out.
 
 proc read_lines {read cell ts} {
-    global cycle
-    set sample [local [expr {($read + 1) * $cycle - 5e-9}] $ts]
-    return [subst -nocommands {
-let vd = -1e3
-let vn = -1e3
-meas tran vd find v(dout) at=$sample
-meas tran vn find v(done) at=$sample
-if vd eq -1e3 or vn eq -1e3
-  echo "bits not measured: no sample of DOUT and DONE for cell $cell"
-else
+    return [column::sample_lines $read $ts \
+        "bits not measured: no sample of DOUT and DONE for cell $cell" \
+        [subst -nocommands {
   let expected = pbit$cell
-  let got = vd gt vhalf
-  let decided = vn gt vhalf
   let wrong = 0
   if decided eq 0
     let wrong = 1
@@ -114,8 +70,7 @@ else
   echo "cell $cell expected \$&expected read \$&got done \$&decided"
   echo "cell_wrong = \$&wrong"
   echo "cell_undecided = \$&undecided"
-end
-}]
+}]]
 }
 
 # The read time runs from the selected WLB at VDD/2 to DOUT at VDD/2. The
@@ -123,8 +78,8 @@ end
 # DONE, and an edge found after the read's own cycle belongs to another read.
 proc weak_lines {read cell ts side} {
     global cycle high
-    set start [local [expr {$read * $cycle + $high - 10e-9}] $ts]
-    set end [local [expr {($read + 1) * $cycle}] $ts]
+    set start [column::local [expr {$read * $cycle + $high - 10e-9}] $ts]
+    set end [column::local [expr {($read + 1) * $cycle}] $ts]
     if {$side eq "bl"} {
         set edge rise
         set line bl
@@ -169,8 +124,8 @@ let pref = v(vpin) * i(vmref)
 }
     lassign $window from to
     if {$from < $te && $to > $ts} {
-        set from [local [expr {max($from, $ts)}] $ts]
-        set to [local [expr {min($to, $te)}] $ts]
+        set from [column::local [expr {max($from, $ts)}] $ts]
+        set to [column::local [expr {min($to, $te)}] $ts]
         foreach name {total vdd puf ref} {
             append lines [subst -nocommands {
 let e$name = -1
@@ -185,8 +140,8 @@ end
     }
     lassign $idle from to
     if {$from >= $ts && $to <= $te} {
-        set from [local $from $ts]
-        set to [local $to $ts]
+        set from [column::local $from $ts]
+        set to [column::local $to $ts]
         append lines [subst -nocommands {
 let pidle = -1
 meas tran pidle avg ptotal from=$from to=$to
@@ -201,21 +156,15 @@ end
 }
 
 proc measure {index ts te} {
-    global warmup cells cycle high
+    global warmup reads
     set lines {}
-    set read $index
-    while {$read < $warmup + $cells} {
-        set fall [expr {$read * $cycle + $high}]
-        if {$fall < $ts || $fall >= $te} {
-            break
-        }
+    foreach read [column::segment_reads $reads $ts $te] {
         if {$read >= $warmup} {
             set cell [expr {$read - $warmup}]
             append lines [read_lines $read $cell $ts]
             append lines [weak_lines $read $cell $ts bl]
             append lines [weak_lines $read $cell $ts blb]
         }
-        incr read
     }
     append lines [energy_lines $ts $te]
     return $lines
@@ -226,21 +175,9 @@ proc measure {index ts te} {
 # ----------------------------------------------------------------------------
 
 puts "view: schematic column, no block drawn yet"
-set setup [dict create \
-    title      "column_read: wisbit column reads the default pattern" \
-    header     $header \
-    netlist    $netlist \
-    body       $body \
-    sources    $sources \
-    boundaries $boundaries \
-    step       $printStep \
-    caps       $stepCaps \
-    margin     $margin \
-    rundir     $rundir \
-    measure    measure]
-if {[catch {segments::run $setup} result]} {
-    spice::fail $result
-}
+set result [column::run "column_read: wisbit column reads the default pattern" \
+    $settings $body $sources $boundaries $stepCaps measure \
+    {{^cell \d+ expected} {not measured}}]
 
 # ----------------------------------------------------------------------------
 # Figures over the run
@@ -255,11 +192,6 @@ set spanned 0
 set parts 0
 lassign $window windowFrom windowTo
 foreach segment [dict get $result segments] {
-    foreach line [split [dict get $segment output] \n] {
-        if {[regexp {^cell \d+ expected} $line] || [regexp {not measured} $line]} {
-            puts $line
-        }
-    }
     set figures [dict get $segment figures]
     if {[dict exists $figures cell_wrong]} {
         incr sampled
@@ -316,5 +248,4 @@ if {$parts == $spanned && $spanned > 0 && [info exists idlePower]} {
     puts "energy not measured: $parts of $spanned segments of the window measured"
 }
 
-puts "segments = [llength [dict get $result segments]]"
-puts "segment_reruns = [dict get $result reruns]"
+column::report $result
