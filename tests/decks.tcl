@@ -99,6 +99,75 @@ proc run_deck {dir} {
     return [list $code $figures $output]
 }
 
+# ----------------------------------------------------------------------------
+# Command benches
+# ----------------------------------------------------------------------------
+# A command bench runs as signoff runs it, from the project's root, at tt
+# with the configuration's simulator options. The header, an empty netlist
+# and .spiceinit are written into dir, which is also the run's folder.
+# variables adds to or replaces the environment, and a variable given as ""
+# is removed. Returns the exit status, the figures and the whole output.
+
+proc run_command {bench dir {variables {}}} {
+    global root osdi
+
+    if {![regexp -line {^options\s*=\s*"([^"]*)"} \
+            [project_text signoff/wisbit.toml] -> options]} {
+        error "no simulator options in signoff/wisbit.toml"
+    }
+    set header [file join $dir header.spice]
+    set out [open $header w]
+    puts $out [join [list ".option $options" ".temp 27" ".param vdd=1.2"] \n]
+    close $out
+    set netlist [file join $dir netlist.spice]
+    set out [open $netlist w]
+    puts $out "* no blocks"
+    close $out
+    set init [file join $dir init]
+    file mkdir $init
+    set out [open [file join $init .spiceinit] w]
+    puts $out "set num_threads=1"
+    puts $out "osdi '$osdi'"
+    close $out
+
+    set environment [dict create \
+        SIGNOFF_HEADER     $header \
+        SIGNOFF_NETLIST    $netlist \
+        SIGNOFF_DIR        $dir \
+        SIGNOFF_VDD        1.2 \
+        SIGNOFF_TEMP       27 \
+        SIGNOFF_CORNER     tt \
+        SPICE_USERINIT_DIR $init]
+    set environment [dict merge $environment $variables]
+    set command [list env]
+    dict for {name value} $environment {
+        if {$value eq ""} {
+            lappend command -u $name
+        } else {
+            lappend command $name=$value
+        }
+    }
+    lappend command [info nameofexecutable] [file join $root benches $bench.tcl]
+
+    set status [catch {exec sh -c "cd '$root' && exec \"\$@\" 2>&1" sh {*}$command} \
+        output options]
+    set code 0
+    if {$status} {
+        set code [lindex [dict get $options -errorcode] end]
+        if {![string is integer -strict $code]} {
+            set code 1
+        }
+    }
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]
+                && [string is double -strict $value]} {
+            dict set figures $name $value
+        }
+    }
+    return [list $code $figures $output]
+}
+
 proc near {value expected tolerance} {
     return [expr {abs($value - $expected) <= $tolerance}]
 }

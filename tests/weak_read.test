@@ -8,13 +8,12 @@ namespace import tcltest::*
 source [file join [file dirname [file normalize [info script]]] decks.tcl]
 
 # ----------------------------------------------------------------------------
-# Deck on the stand-in column
+# Bench on the stand-in column
 # ----------------------------------------------------------------------------
-# The bench is copied unchanged except for its includes. The column stand-in
-# of column_read is reused, and a pattern can be replaced by a copy with some
-# of its settings changed.
+# The command bench runs unchanged on the column stand-in of column_read,
+# and a pattern can be replaced by a copy with some of its settings changed.
 
-proc standin_deck {name settings {pattern tests/cases/pattern_stretch.sp}
+proc run_standin {name settings {pattern tests/cases/pattern_stretch.sp}
         {patternSettings {}}} {
     global root
     set dir [deck_folder $name]
@@ -24,14 +23,8 @@ proc standin_deck {name settings {pattern tests/cases/pattern_stretch.sp}
     } else {
         set pattern [file join $root $pattern]
     }
-    set replace [dict create \
-        circuits/puf_bitline_pair.sp "" \
-        circuits/wisbit_column.sp "" \
-        tests/cases/pattern_stretch.sp \
-            ".include $pattern\n.include $standin"]
-    set lines [bench_lines benches/weak_read.sp $replace]
-    write_deck $dir $lines [list ".param vdd=1.2" ".temp 27"]
-    return $dir
+    return [run_command weak_read $dir \
+        [dict create WISBIT_COLUMN $standin WISBIT_PATTERN $pattern]]
 }
 
 # ----------------------------------------------------------------------------
@@ -40,7 +33,7 @@ proc standin_deck {name settings {pattern tests/cases/pattern_stretch.sp}
 # Cell 1 decides 400 ns and cell 17 700 ns after its word line opens.
 
 test weak-read-known-1 {every read right with known weak read times} -body {
-    lassign [run_deck [standin_deck known {}]] code figures
+    lassign [run_standin known {}] code figures
     list $code \
         [dict get $figures bits_wrong] \
         [dict get $figures undecided_reads] \
@@ -50,7 +43,7 @@ test weak-read-known-1 {every read right with known weak read times} -body {
 
 test weak-read-known-2 {the weak read times keep their sides in the other order} -body {
     set settings {dly_bl 700n dly_blb 400n}
-    lassign [run_deck [standin_deck swapped $settings]] code figures
+    lassign [run_standin swapped $settings] code figures
     list $code \
         [dict get $figures bits_wrong] \
         [near [dict get $figures weak_read_time_bl_ns] 700 3] \
@@ -62,7 +55,7 @@ test weak-read-known-2 {the weak read times keep their sides in the other order}
 # ----------------------------------------------------------------------------
 
 test weak-read-flipped {a weak cell read inverted is one bit wrong} -body {
-    lassign [run_deck [standin_deck flipped {flipped 17}]] code figures output
+    lassign [run_standin flipped {flipped 17}] code figures output
     list $code \
         [dict get $figures bits_wrong] \
         [dict get $figures undecided_reads] \
@@ -71,7 +64,7 @@ test weak-read-flipped {a weak cell read inverted is one bit wrong} -body {
 } -result {0 1 0 1 0}
 
 test weak-read-no-done {a weak read without DONE is wrong and undecided} -body {
-    lassign [run_deck [standin_deck nodone {nodone 1}]] code figures output
+    lassign [run_standin nodone {nodone 1}] code figures output
     list $code \
         [regexp -line {^read 5 cell 1 expected 1 read 1 done 0 } $output] \
         [dict get $figures bits_wrong] \
@@ -83,17 +76,33 @@ test weak-read-no-done {a weak read without DONE is wrong and undecided} -body {
 # ----------------------------------------------------------------------------
 
 test weak-read-no-pattern {a missing pattern file gives no figures} -body {
-    set dir [standin_deck nopattern {} tests/cases/pattern_missing.sp]
-    lassign [run_deck $dir] code figures
+    lassign [run_standin nopattern {} tests/cases/pattern_missing.sp] code figures
     list [expr {$code != 0 || [dict size $figures] == 0}] \
         [dict exists $figures bits_wrong]
 } -result {1 0}
 
 test weak-read-wrong-weak-cell {a pattern whose weakest cell is elsewhere fails} -body {
-    set dir [standin_deck moved {} tests/cases/pattern_stretch.sp {weak_bl 3}]
-    lassign [run_deck $dir] code figures output
-    list [expr {$code != 0}] [regexp -line {^error: } $output] \
+    lassign [run_standin moved {} tests/cases/pattern_stretch.sp {weak_bl 3}] \
+        code figures output
+    list [expr {$code != 0}] \
+        [regexp -line {weakest cells are not cells 1 and 17} $output] \
         [dict size $figures]
 } -result {1 1 0}
+
+test weak-read-no-column {a missing column netlist gives no figures} -body {
+    set dir [deck_folder nocolumn]
+    lassign [run_command weak_read $dir [dict create \
+        WISBIT_COLUMN [file join $dir column_missing.sp]]] code figures
+    list [expr {$code != 0}] [dict size $figures]
+} -result {1 0}
+
+# ----------------------------------------------------------------------------
+# Segments
+# ----------------------------------------------------------------------------
+
+test weak-read-segments {eight segments and no rerun} -body {
+    lassign [run_standin segments {}] code figures
+    list $code [dict get $figures segments] [dict get $figures segment_reruns]
+} -result {0 8 0}
 
 cleanupTests

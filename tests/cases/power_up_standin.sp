@@ -11,8 +11,8 @@
 * Every read decides dly after CLK falls. Read nodone never raises DONE, and
 * done_never stops every decision. flip_bl and flip_blb invert the reads of
 * the BL and the BLB cell. Each level is its rest value plus a step that
-* holds until 50 ns after the first weak read starts, and every level
-* carries a 10 MHz square ripple that a 100 ns average removes.
+* holds until 50 ns after the first read off the dummy starts, and every
+* level carries a square ripple that a 100 ns average removes.
 .param dly=800n
 .param nodone=-1 done_never=0
 .param flip_bl=0 flip_blb=0
@@ -32,11 +32,23 @@ xc2    VSS    standin_cell
 .subckt wisbit_column VDD VPUF VSS IREF CLK A0 A1 A2 A3 A4 DSEL T0 T1 T2 T3
 + DOUT DONE
 
+* Every decision follows the circuit's state and never the simulator's
+* time, because a segmented run restarts the time in each segment.
+bclk   low    VSS    v = v(CLK) < 0.5*v(VDD)
+bdum   dum    VSS    v = v(DSEL) > 0.5*v(VDD)
+
 * ----------------------------------------------------------------------------
 * Levels
 * ----------------------------------------------------------------------------
-vsq    sq     VSS    pulse({-ripple/2} {ripple/2} 0 0.1n 0.1n 49.9n 100n)
-bstep  early  VSS    v = time < {4*tcyc + thigh + 50n} ? 1 : 0
+* The ripple is the supply's square wave clipped at 20 mV each way and
+* scaled to ripple peak to peak. It is flat between the supply's edges, so
+* a handed-over segment starts on it exactly. The step timer counts 1 V a microsecond while CLK is low
+* with the dummy deselected, and never clears.
+bsq    sq     VSS    v = {ripple/2} * max(-1, min(1, (v(VDD) - {vdd}) / 20m))
+bsteps VSS    steps  i = v(low) * (1 - v(dum)) * 1e-6
+csteps steps  VSS    1p
+rsteps steps  VSS    1e12
+bearly early  VSS    v = v(steps) < 0.05
 bbl    bl     VSS    v = {vbl} + {step_bl} * v(early) + v(sq)
 bblb   blb    VSS    v = {vblb} + {step_blb} * v(early) + v(sq)
 bvbp   vbp    VSS    v = {vvbp} + {step_vbp} * v(early) + v(sq)
@@ -46,10 +58,22 @@ xpair  VSS    standin_pair
 * ----------------------------------------------------------------------------
 * Decisions
 * ----------------------------------------------------------------------------
-vdec   dec    VSS    pulse(0 1 {thigh+dly} 0.1n 0.1n {tcyc-thigh-dly-1n} {tcyc})
-bread  read   VSS    v = floor(time / {tcyc})
+* The timer counts 1 V a microsecond from the CLK fall and is cleared while
+* CLK is high. The read counter holds the read number plus one from each
+* CLK fall: next settles to count plus one while CLK is high, and count
+* settles to next while CLK is low.
+btimer VSS    timer  i = v(low) > 0.5 ? 1e-6 : -1e-3*v(timer)
+ctimer timer  VSS    1p
+rtimer timer  VSS    1e12
+bnext  VSS    next   i = (1 - v(low)) * (v(count) + 1 - v(next)) * 1e-3
+cnext  next   VSS    1p
+rnext  next   VSS    1e12
+bcount VSS    count  i = v(low) * (v(next) - v(count)) * 1e-3
+ccount count  VSS    1p
+rcount count  VSS    1e12
+bdec   dec    VSS    v = v(timer) > {dly*1e6}
 bgate  gate   VSS    v = v(dec) * (1 - {done_never})
-+                      * (abs(v(read) - {nodone}) > 0.5)
++                      * (abs(v(count) - 1 - {nodone}) > 0.5)
 
 * BL cell on A0 reads 1, BLB cell on A1 reads 0, the dummy reads 0
 bbit   bit    VSS    v = v(A0) > 0.5*v(VDD) ? 1 - {flip_bl} :
