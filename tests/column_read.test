@@ -14,37 +14,10 @@ source [file join [file dirname [file normalize [info script]]] decks.tcl]
 # column netlists. The stand-in's settings are replaced by value.
 
 proc standin_run {name settings {pattern tests/cases/pattern_default.sp} {extra {}}} {
-    global root
     set dir [deck_folder $name]
     set standin [standin_copy $dir tests/cases/column_standin.sp $settings]
-    write_deck $dir {title} {}
-    set header [file join $dir header.sp]
-    set out [open $header w]
-    puts $out ".param vdd=1.2\n.temp 27"
-    close $out
-    set netlist [file join $dir netlist.sp]
-    set out [open $netlist w]
-    puts $out "* no blocks"
-    close $out
-    set command [list env SIGNOFF_HEADER=$header SIGNOFF_NETLIST=$netlist \
-        SIGNOFF_DIR=$dir SIGNOFF_CORNER=tt SIGNOFF_VDD=1.2 SIGNOFF_TEMP=27 \
-        SPICE_USERINIT_DIR=$dir WISBIT_COLUMN=$standin WISBIT_PATTERN=$pattern \
-        {*}$extra [info nameofexecutable] [file join $root benches column_read.tcl]]
-    set code 0
-    if {[catch {exec {*}$command 2>@1} output options]} {
-        set code [lindex [dict get $options -errorcode] end]
-        if {![string is integer -strict $code]} {
-            set code 1
-        }
-    }
-    set figures [dict create]
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> figure value]
-                && [string is double -strict $value]} {
-            dict set figures $figure $value
-        }
-    }
-    return [list $code $figures $output]
+    return [run_command column_read $dir [dict merge \
+        [dict create WISBIT_COLUMN $standin WISBIT_PATTERN $pattern] $extra]]
 }
 
 # ----------------------------------------------------------------------------
@@ -106,7 +79,7 @@ test column-read-no-pattern {a missing pattern file gives no figures} -body {
 test column-read-rerun {a stopped segment is rerun and counted} -body {
     set simulator "[info nameofexecutable] [file join $root tests cases stopping_simulator.tcl]"
     lassign [standin_run rerun {} tests/cases/pattern_default.sp \
-        [list WISBIT_SIMULATOR=$simulator {WISBIT_STOP=segment_05_10n.sp segment_05_3n.sp}]] \
+        [dict create WISBIT_SIMULATOR $simulator WISBIT_STOP {segment_05_10n.sp segment_05_3n.sp}]] \
         code figures
     list $code [dict get $figures segment_reruns] [dict get $figures bits_wrong] \
         [near [dict get $figures weak_read_time_bl_ns] 400 3]
@@ -115,7 +88,7 @@ test column-read-rerun {a stopped segment is rerun and counted} -body {
 test column-read-stopped {three stops of one segment fail the bench} -body {
     set simulator "[info nameofexecutable] [file join $root tests cases stopping_simulator.tcl]"
     lassign [standin_run stopped {} tests/cases/pattern_default.sp \
-        [list WISBIT_SIMULATOR=$simulator WISBIT_STOP=segment_07_*.sp]] \
+        [dict create WISBIT_SIMULATOR $simulator WISBIT_STOP segment_07_*.sp]] \
         code figures output
     list $code [dict exists $figures bits_wrong] \
         [regexp {every run stopped with timestep too small} $output]

@@ -180,7 +180,7 @@ test sa-read-no-dout {a DOUT that never moves gives no read figure} -body {
 # The command is run as signoff runs it, on the stand-in, with the header
 # in a file of its own.
 
-proc run_command {name {skip {}}} {
+proc run_sa_command {name {skip {}}} {
     global env root
     set dir [deck_folder $name]
     set standin [standin_copy $dir tests/cases/sa_read_standin.sp {}]
@@ -218,7 +218,7 @@ proc run_command {name {skip {}}} {
 }
 
 test sa-read-command {the command passes the deck's figures on} -body {
-    lassign [run_command sa_command] status figures
+    lassign [run_sa_command sa_command] status figures
     list $status \
         [near [dict get $figures t0_ns] 801.2 2] \
         [near [dict get $figures done_after_dout_ns] 0.99 0.03] \
@@ -227,7 +227,7 @@ test sa-read-command {the command passes the deck's figures on} -body {
 } -result {0 1 1 0 5.0}
 
 test sa-read-command-no-header {no header gives no figure} -body {
-    lassign [run_command sa_command_bare SIGNOFF_HEADER] status figures
+    lassign [run_sa_command sa_command_bare SIGNOFF_HEADER] status figures
     list $status [dict size $figures]
 } -result {1 0}
 
