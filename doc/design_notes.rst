@@ -481,6 +481,77 @@ the column is kept in the state of the last sign-off run, and the start-up
 path, the joined IREF net, the repaired sense amplifier and the worst-phase
 placement of the column reads wait outside it.
 
+3.20 Column transients in segments
+----------------------------------
+
+The stops of notes 3.4, 3.14, 3.17 and 3.19 are not a property of the
+circuit. At a Newton iterate during a latch snap, with a junction forward
+biased far beyond any circuit state, the kit's compiled PSP model returns a
+NaN from its junction term, and a retried step starts from that iterate, so
+one such event ends the run however small the step gets. Whether a long
+transient runs through therefore depends on its time grid alone, which is
+why nearly any change to the column moved or added a stop.
+
+column_read, weak_read and power_up now run as segments of one read each
+(benches/segments.tcl), from a stimulus that is kept in one place
+(benches/column_stimulus.tcl). Each boundary lies in precharge, in the
+middle of the last flat part of the supply square wave that ends at least
+100 ns before CLK falls. That puts it 24.5 ns from the ends of the 1 ns
+supply edges on either side, at least 100 ns from CLK, and at least 180 ns
+from the address lines. Each segment starts from every node voltage of the
+previous segment's last point, held by .ic through the operating point, and
+the driver fails the bench when the first point of a segment is more than
+1 uV from that state. Every source is continued with its own phase, a
+counted CLK pulse train counts down, and a source with no edge left becomes
+DC. A segment that stops is run again from the same state at a 3 ns and then
+a 1 ns step cap.
+
+The first cut's column was run both ways at tt on 2026-12-23: the
+unsegmented deck of the last sign-off run (signoff sim of column_read,
+schematic, tt, before the change) and the segmented bench (signoff sim of
+column_read, schematic, tt), with the same stimulus and the square wave at
+the phase of the earlier runs. Table 4 compares them. The segmented run
+needed one rerun, of segment 25 at a 3 ns cap.
+
+.. list-table:: Table 4. First cut at tt, unsegmented and in segments
+   :header-rows: 1
+
+   * - Figure
+     - Unsegmented
+     - Segmented
+     - Difference
+   * - Bits read (32 cells)
+     - all right
+     - all right, each as unsegmented
+     - none
+   * - Weak read on BL (ns)
+     - 193.11
+     - 193.135
+     - 0.03
+   * - Weak read on BLB (ns)
+     - 193.09
+     - 193.11
+     - 0.02
+   * - Weakest oxide bias (V)
+     - 0.92698
+     - 0.926993
+     - 13 uV
+   * - Read energy (pJ)
+     - 0.40787
+     - 0.40679
+     - 0.26 %
+   * - CPU time (min)
+     - 18.8
+     - 22.5
+     -
+
+Both runs shared the machine with seven other simulations. The segmented
+run costs about a fifth more CPU time, for the ngspice start and the
+operating point of each of its 36 segments. Its idle share of the energy
+came out 2.5 % higher (0.1199 against 0.1171 pJ), because the average over
+0.5 us of square wave falls on a different time grid, while the total
+stays within 0.3 %.
+
 4 Race and line time constants
 ==============================
 
