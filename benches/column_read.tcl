@@ -99,7 +99,9 @@ if weak_$side eq $cell
     echo "weak read not measured: the $side weak read has no word-line, DOUT or DONE edge"
   else
     let tread = (tdo - twl) * 1e9
+    let tlead = (tdn - tdo) * 1e9
     echo "weak_${side}_read_ns = \$&tread"
+    echo "weak read on $side: DONE \$&tlead ns after DOUT at VDD/2"
     let oxide = v(xcol.xpair.xc$cell.g) - v(xcol.$line)
     let vox = -10
     let tfrom = twl + 50n
@@ -177,7 +179,7 @@ proc measure {index ts te} {
 puts "view: schematic column, no block drawn yet"
 set result [column::run "column_read: wisbit column reads the default pattern" \
     $settings $body $sources $boundaries $stepCaps measure \
-    {{^cell \d+ expected} {not measured}}]
+    {{^cell \d+ expected} {not measured} {^weak read on}}]
 
 # ----------------------------------------------------------------------------
 # Figures over the run

@@ -133,9 +133,13 @@ spot's gate node (note 3.4).
 6. Version 4 with the series pull-up and a 5 ns step cap in place of 10 ns
    stopped at 25.3 us, and with vntol = 1e-6 at 13.0 us.
 
-The repair therefore waits for a column transient that runs through its
-decisions at every corner. The first cut's column ran through at tt in a run
-made at the same time.
+The column then carried the first cut until its transient could run
+through its decisions at every corner. The repair is in the column since
+the column benches run in segments (note 3.20), together with an iteration
+limit of 500 for the operating point (itl1). Without it the operating point
+of sa_read's weak reads at ss_cold failed in gmin and source stepping, at
+every step cap, once the completion logic and the start-up path were both
+in the short bench.
 
 2 Bias
 ======
@@ -184,9 +188,9 @@ MIMs, and once released it draws only the leakage of its logic. It takes CLK
 and DONE as two more logic ports of the trim DAC. Section 6 gives its result
 on the power_up bench, where it met both start-up rows at every corner.
 
-With the path in the column, column_read stopped at three corners, as note
-3.19 describes, so the column still carries the first cut's bias and the
-start-up rows stay open. The path is given below.
+With the path in the column, the unsegmented column_read stopped at three
+corners, as note 3.19 describes. The path is in the column since the column
+benches run in segments (note 3.20). It is given below.
 
 ::
 
@@ -476,10 +480,9 @@ below. None of them ran every corner.
 - trtol = 1 ran the repaired column at tt for more than 20 minutes without
   finishing, and signoff stopped it.
 
-Until the column transient runs through its decisions whatever the circuit,
-the column is kept in the state of the last sign-off run, and the start-up
-path, the joined IREF net, the repaired sense amplifier and the worst-phase
-placement of the column reads wait outside it.
+The column was then kept in the state of its last sign-off run until the
+column benches ran in segments (note 3.20), which removed the dependence on
+the time grid.
 
 3.20 Column transients in segments
 ----------------------------------
