@@ -7,7 +7,7 @@ OPENVAF  ?= openvaf
 TCLSH    ?= tclsh
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all osdi patterns read record-wordline-open test signoff check clean
+.PHONY: all osdi patterns read record-wordline-open start-ramp test signoff check clean
 
 all: osdi
 
@@ -45,6 +45,15 @@ record-wordline-open: osdi
 	cd build/wordline_open && patch -p1 < tests/cases/wordline_held_open.patch
 	cd build/wordline_open && $(MAKE) osdi && \
 	    $(SIGNOFF) sim signoff/wisbit.toml column_read --corner tt
+
+# ----------------------------------------------------------------------------
+# Start latches on a 100 us supply ramp, 40 mismatch samples a corner
+# ----------------------------------------------------------------------------
+# Kept out of check and out of signoff/, because each corner takes 40 runs of
+# a 110 us transient.
+start-ramp: osdi
+	$(SIGNOFF) sim ramp/wisbit_ramp.toml start_ramp --corner ss_cold --samples 40
+	$(SIGNOFF) sim ramp/wisbit_ramp.toml start_ramp --corner ff_hot --samples 40
 
 # ----------------------------------------------------------------------------
 # Project tests, then sign-off of every configuration

@@ -244,6 +244,116 @@ of the power_up deck outside signoff, schematic, ff_hot). Both switches
 became minimum hv devices, whose higher threshold leaves VBP and the lines
 at the rest that they had without the start-up path.
 
+2.6 Start latches on a slow supply ramp
+---------------------------------------
+
+The primed, armed and run latches of the start-up path must come up in
+their start state, with start high and run, armed and primed low. They do
+so from their sizing and, in the run and armed latches, from the 13 fF MIMs
+of note 2.4. The 1 us ramp of power_up couples a hundred times
+the current of the 100 us ramp that a regulator can give, so the
+start_ramp testbench holds the latches on the slow ramp over mismatch. It
+contains the trim DAC and the precharge, whose sources load VBP and whose hv
+clamp diodes are the only DC load of each line, with the 27 fF line of the
+short bench. Its stimuli are listed below.
+
+.. list-table:: Table 4. Stimuli of the start_ramp testbench
+   :header-rows: 1
+
+   * - Input
+     - Drive
+   * - Supply
+     - 0 V to the corner's VDD in 100 us through 10 ohm, with the 60 mV
+       10 MHz square wave (1 ns edges) and 1 pF of decoupling
+   * - IREF
+     - 20 nA from the start of the ramp
+   * - CLK
+     - tied to the supply through 1 kohm, high as before the first read
+   * - DONE, T0 to T3
+     - 0 V through 1 kohm
+
+CLK follows the supply, as logic on the same supply would hold it, so the
+set device of primed has no gate drive and leaks into primed on the whole
+ramp. That is less favourable than the clock of power_up, which sits at
+the final VDD from time zero.
+
+The figures of the testbench are defined in the next table. Levels are
+100 ns averages, one square-wave period, ending at the end of the ramp
+(100 us) and 10 us later. A split is taken on the waveform, ripple
+included, from the time the ramp passes 0.2 V to the end of the run.
+
+.. list-table:: Table 5. Figures of the start_ramp testbench
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - start_margin_v
+     - start minus VDD/2, the smaller of the two samples
+   * - run_margin_v, armed_margin_v, primed_margin_v
+     - VDD/2 minus the node, the smaller of the two samples
+   * - start_split_v
+     - smallest start minus run on the ramp
+   * - armed_split_v, primed_split_v
+     - smallest armed_n minus armed and primed_n minus primed on the ramp
+   * - latches_flipped
+     - latches with a negative margin
+
+A negative margin or split is a latch out of its start state. Table 6 gives
+the smallest figure over 40 fixed-seed mismatch samples at each corner
+(signoff sim of start_ramp, schematic, 40 samples, ss_cold and ff_hot,
+2026-12-23). Sample N ran with seed N. Sample 9 at ff_hot had not finished
+when the testbench's 10-minute limit ended it, so the ff_hot figures of
+signoff sim are the smallest over the other 39 samples. The same deck with
+seed 9, run once in ngspice outside signoff on an unloaded core, ran through
+in 3.9 minutes with every latch in its start state and every figure above
+the ff_hot row of Table 6 (start_split_v 0.174 V, primed_split_v 0.170 V,
+start_margin_v 0.660 V). Why the signoff run of that sample took over 10
+minutes was not found.
+
+.. list-table:: Table 6. Start latches on a 100 us ramp, smallest over 40 samples
+   :header-rows: 1
+
+   * - Corner
+     - start_margin_v
+     - start_split_v (sample)
+     - armed_split_v (sample)
+     - primed_split_v (sample)
+     - latches_flipped
+     - Wall time (min)
+   * - ss_cold
+     - 0.540 in every sample
+     - 0.145 (4)
+     - 0.156 (39)
+     - 0.015 (10)
+     - 0
+     - 30.4
+   * - ff_hot
+     - 0.660 in every sample
+     - 0.173 (14)
+     - 0.171 (1)
+     - 0.170 (12)
+     - 0
+     - 33.6
+
+Every sample that finished came up with every latch in its start state,
+and the run, armed and primed margins were equal to the start margin within
+0.1 mV, because each latch had settled to the rails long before the end of
+the ramp. The run and armed latches split by at least 0.145 V from the time
+the ramp passes 0.2 V, with the supply near 0.17 V in a trough of the square
+wave, carried by their MIMs. The primed latch has no MIM and CLK's set
+device leaks into it, so it splits least at ss_cold, down to 15 mV in the
+same trough. At ff_hot it decides below 0.1 V of supply and splits as far as
+the other two. It resolved the right way in every sample. A primed latch
+that came up set would not start the path early by itself, but the armed
+latch would then set on the first high CLK and the run latch on the first
+DONE, which the path is meant to ignore.
+
+The 40 runs of a corner ran eight at a time on a machine shared with other
+simulations. Not run: tt, sf_hot and fs_cold; ramps slower than 100 us;
+CLK or DONE moving during the ramp; the sense amplifier on the lines; the
+drawn trim DAC, which does not exist yet. The testbench needs the trim DAC
+with the start-up path and its CLK and DONE ports (note 2.3).
+
 3 Simulation
 ============
 
