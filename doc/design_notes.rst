@@ -623,10 +623,10 @@ The first cut's column was run both ways at tt on 2026-12-23: the
 unsegmented deck of the last sign-off run (signoff sim of column_read,
 schematic, tt, before the change) and the segmented bench (signoff sim of
 column_read, schematic, tt), with the same stimulus and the square wave at
-the phase of the earlier runs. Table 4 compares them. The segmented run
+the phase of the earlier runs. Table 7 compares them. The segmented run
 needed one rerun, of segment 25 at a 3 ns cap.
 
-.. list-table:: Table 4. First cut at tt, unsegmented and in segments
+.. list-table:: Table 7. First cut at tt, unsegmented and in segments
    :header-rows: 1
 
    * - Figure
@@ -664,6 +664,52 @@ operating point of each of its 36 segments. Its idle share of the energy
 came out 2.5 % higher (0.1199 against 0.1171 pJ), because the average over
 0.5 us of square wave falls on a different time grid, while the total
 stays within 0.3 %.
+
+The second comparison was made on the column with the start-up path, IREF
+joined to VBN, the first cut's sense amplifier and the reads at the tt
+worst phase (6.25 ns), where boundaries fall 24.5 ns from supply edges and
+the first boundary falls while the start-up path still drives IB at about
+nine times its rest value. Both runs used column_read's stimulus and
+measures at tt outside signoff on 2026-12-23, one as a single segment that
+printed VBN, VBP, both lines and the start latch nodes at each boundary
+time, the other in segments. The single segment stopped at the 10 ns step
+cap and ran through on its rerun at 3 ns. Table 9 gives the result.
+
+.. list-table:: Table 9. Start-up column at tt, one segment and in segments
+   :header-rows: 1
+
+   * - Figure
+     - One segment, 3 ns cap
+     - Segmented, 10 ns cap
+   * - Bits read (32 cells)
+     - all right
+     - all right, each as in one segment
+   * - Weak read on BL and BLB (ns)
+     - 204.08 and 204.19
+     - 203.80 and 203.98
+   * - Weakest oxide bias (V)
+     - 0.92717
+     - 0.92778
+   * - Read energy (pJ)
+     - 0.4289
+     - 0.4185
+   * - Largest difference at a boundary, first boundary
+     - VBP 0.20 mV, BL and BLB 0.09 mV, VBN 0.03 mV
+     -
+   * - Largest difference at a boundary, from the third on
+     - VBN, VBP, BL and BLB within 0.02 mV, start latches within 5 uV
+     -
+
+The read times agree within 0.3 ns and the oxide bias within 0.6 mV, but
+the energy differs by 2.5 %, more than the 0.5 % of the first comparison.
+The difference comes from the step cap and not from the hand-over: four
+segments of the segmented run (reads 5 to 8) run again from their own
+handed states at a 3 ns cap gave 2.0 % more energy each than at 10 ns. The
+10 ns print step therefore resolves the charge of the square wave's edges
+to about 2 %, which leaves the tt energy of section 7 well inside its
+limit. At the first boundary VBP was still slewing under the start-up
+path, which is where the 0.2 mV arises, as the kit's own scratch run of a
+segmented start-up showed at its first read.
 
 4 Race and line time constants
 ==============================
@@ -847,13 +893,15 @@ raised no DONE and the lines were far from rest at the first weak read: 2
 wrong reads and 5.04 mV at tt, 3 wrong reads and 70.9 mV at ss_cold (signoff
 sim of power_up, schematic, 2026-12-23). Both weak reads were right.
 
-Table 3 gives the result of `signoff sim` of power_up at each corner with
-the start-up path of note 2.3 in the trim DAC (schematic). Every warm-up read
-raised DONE and both weak reads were right at every corner. The first DONE
-is the one from the precharge on the ramping supply, which the start latch
-ignores.
+Table 8 gives the result of `signoff sim` of power_up at each corner on the
+column with the start-up path of note 2.3, the joined IREF net, the sense
+amplifier of note 1.4 and the worst-phase reads, in segments (schematic,
+2026-12-23). Every warm-up read raised DONE and both weak reads were right
+at every corner, no segment needed a rerun, and each line started the first
+weak read within 0.08 mV of rest against 0.7 mV. The first DONE is the one
+from the precharge on the ramping supply, which the start latch ignores.
 
-.. list-table:: Table 3. Start-up figures of the power_up bench
+.. list-table:: Table 8. Start-up figures of the power_up bench
    :header-rows: 1
 
    * - Corner
@@ -861,43 +909,158 @@ ignores.
      - First DONE (us)
      - BL from rest (mV)
      - BLB from rest (mV)
-     - Run time (s)
    * - tt
      - 0
-     - 0.501
-     - 0.051
-     - 0.029
-     - 155
+     - 0.576
+     - 0.047
+     - 0.032
    * - ss_cold
      - 0
-     - 0.501
-     - 0.055
-     - 0.036
-     - 147
+     - 0.717
+     - 0.042
+     - 0.044
    * - ff_hot
      - 0
-     - 0.501
-     - 0.054
-     - 0.033
-     - 223
+     - 0.497
+     - 0.079
+     - 0.002
    * - sf_hot
      - 0
-     - 0.501
-     - 0.076
-     - 0.041
-     - 210
+     - 0.552
+     - 0.078
+     - 0.043
    * - fs_cold
      - 0
-     - 0.501
-     - 0.050
-     - 0.031
-     - 151
+     - 0.646
+     - 0.045
+     - 0.034
 
-The run times were taken on a machine shared with other simulations. Alone,
-the same deck ran in 100 to 130 s a corner. With the path, column_read at tt
-read every bit right with 0.413 pJ a read, against 0.408 pJ without it in
-the same run. The idle share rose by 0.003 pJ, about 1 nA at tt, which is
-taken to be the leakage of the start-up logic, and the switching share by
-0.002 pJ. weak_read at ss_cold and 70 C raised DONE in every warm-up read.
-With the path and the worst-phase placement together, column_read stopped
-at three other corners (note 3.19), so the path is not in the column yet.
+The five corners ran in parallel in 7.5 minutes with other simulations on
+the machine. weak_read at ss_cold and 70 C on the same column raised DONE in
+every warm-up read and read both 2 nA cells right, in 555 and 556 ns
+(signoff sim of weak_read, schematic, 2026-12-23).
+
+7 Column with the repairs
+=========================
+
+The column now carries the joined IREF net, the start-up path, the
+repaired sense amplifier and the reads at each corner's worst weak-read
+phase. Table 10 gives the repaired sense amplifier on sa_read at eight
+supply phases (signoff sim of sa_read, schematic, each corner,
+2026-12-23, ss_cold with itl1 = 500), from which the column's phases were
+taken.
+
+.. list-table:: Table 10. Short bench at the worst supply phase, repaired
+   :header-rows: 1
+
+   * - Corner
+     - t0 (ns)
+     - t0 phase (ns)
+     - Weak read (ns)
+     - Weak read phase (ns)
+     - DONE after DOUT (ns)
+     - Extra DOUT crossings
+     - Step cap (ns)
+   * - tt
+     - 968
+     - 37.5
+     - 205
+     - 6.25 (BLB)
+     - 0.185
+     - 0
+     - 5
+   * - ss_cold
+     - 1620
+     - 25
+     - 502
+     - 6.25 (BLB)
+     - 0.322
+     - 0
+     - 5
+   * - ff_hot
+     - 395
+     - 25
+     - 89.8
+     - 12.5 (BL)
+     - 0.126
+     - 0
+     - 3
+   * - sf_hot
+     - 741
+     - 37.5
+     - 285
+     - 18.75 (BLB)
+     - 0.246
+     - 0
+     - 5
+   * - fs_cold
+     - 1217
+     - 12.5
+     - 330
+     - 50 (BL)
+     - 0.238
+     - 0
+     - 5
+
+Table 11 gives column_read on the repaired column in segments (signoff sim
+of column_read, schematic, each corner, 2026-12-23). Every bit was right at
+every corner. The energy row holds at tt only, where the completion logic
+and the start-up path raise the read energy from 0.408 to 0.475 pJ, about
+0.057 pJ of it the completion logic's switching.
+
+.. list-table:: Table 11. Column reads with the repairs, in segments
+   :header-rows: 1
+
+   * - Corner
+     - Bits wrong
+     - Weak read BL / BLB (ns)
+     - Weakest oxide bias (V)
+     - Energy (pJ)
+     - Segment reruns
+   * - tt
+     - 0
+     - 203.9 / 204.0
+     - 0.928
+     - 0.475
+     - 3
+   * - ss_cold
+     - 0
+     - 499.9 / 500.1
+     - 0.773
+     - 0.389
+     - 9
+   * - ff_hot
+     - 0
+     - 89.2 / 89.2
+     - 1.077
+     - 0.895
+     - 0
+   * - sf_hot
+     - 0
+     - 281.6 / 282.0
+     - 0.840
+     - 0.443
+     - 0
+   * - fs_cold
+     - 0
+     - 325.2 / 325.4
+     - 0.833
+     - 0.390
+     - 4
+
+No segment stopped three times. At ss_cold two segments needed both
+reruns, down to the 1 ns cap. The five corners ran in parallel in 58
+minutes on a machine shared with other simulations, 167 minutes of CPU in
+all, about 33 a corner against the 11 of the plan (section 7.1).
+
+7.1 Run time
+------------
+
+On this machine a segment of the column took 25 to 40 s with few other
+simulations and 60 to 90 s with every core busy, for about 1600 time points
+a read. The short bench runs about three times as long per sample as it did
+on the first cut: eight sa_offset samples at tt took 150 to 230 s each with
+eight at once (signoff sim of sa_offset, schematic, 2026-12-23), against
+52 to 56 s for the first cut in the same conditions. The plan's budget of
+210 core-minutes for CI therefore does not hold, and signoff/pending keeps
+the CPU time open.
