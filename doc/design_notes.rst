@@ -134,9 +134,10 @@ spot's gate node (note 3.4).
    stopped at 25.3 us, and with vntol = 1e-6 at 13.0 us.
 
 The column then carried the first cut until its transient could run
-through its decisions at every corner. The repair is in the column since
-the column benches run in segments (note 3.20), together with an iteration
-limit of 500 for the operating point (itl1). Without it the operating point
+through its decisions at every corner. With the column benches in segments
+(note 3.20) the repaired column read every bit right at every corner
+(section 7), with an iteration limit of 500 for the operating point
+(itl1), but the repair is held out of the column for CI time (note 7.2). Without it the operating point
 of sa_read's weak reads at ss_cold failed in gmin and source stepping, at
 every step cap, once the completion logic and the start-up path were both
 in the short bench.
@@ -189,8 +190,9 @@ and DONE as two more logic ports of the trim DAC. Section 6 gives its result
 on the power_up bench, where it met both start-up rows at every corner.
 
 With the path in the column, the unsegmented column_read stopped at three
-corners, as note 3.19 describes. The path is in the column since the column
-benches run in segments (note 3.20). It is given below.
+corners, as note 3.19 describes. In segments (note 3.20) it met both
+start-up rows at every corner (section 6), but it is held out of the column
+for CI time (note 7.2). It is given below.
 
 ::
 
@@ -943,9 +945,10 @@ every warm-up read and read both 2 nA cells right, in 555 and 556 ns
 7 Column with the repairs
 =========================
 
-The column now carries the joined IREF net, the start-up path, the
-repaired sense amplifier and the reads at each corner's worst weak-read
-phase. Table 10 gives the repaired sense amplifier on sa_read at eight
+This section gives the column with the joined IREF net, the start-up path,
+the repaired sense amplifier and the reads at each corner's worst
+weak-read phase, as it ran in segments before it was held out of the
+project's column (note 7.2). Table 10 gives the repaired sense amplifier on sa_read at eight
 supply phases (signoff sim of sa_read, schematic, each corner,
 2026-12-23, ss_cold with itl1 = 500), from which the column's phases were
 taken.
@@ -1064,3 +1067,21 @@ eight at once (signoff sim of sa_offset, schematic, 2026-12-23), against
 52 to 56 s for the first cut in the same conditions. The plan's budget of
 210 core-minutes for CI therefore does not hold, and signoff/pending keeps
 the CPU time open.
+
+7.2 Repairs held out of the column
+----------------------------------
+
+The repairs of sections 1.4 and 2.3, the joined IREF net and the
+worst-phase reads met every row that they were built for and kept every
+row met before, at every corner, in the runs of sections 6 and 7. They are
+still held out of the column in the project, which keeps the first cut's
+circuits and reads every column read at the square wave's rising edge,
+because CI would not finish. On this machine the first cut's CI comes to
+about 355 core-minutes (sa_offset about 180, column_read in segments about
+125). With the repairs sa_offset alone would take 500 to 770 core-minutes
+over its 200 runs and column_read about 165, about 700 in all, which passes
+the 120-minute CI limit on 8 cores. The repairs are in the project's
+history (the commits before the one that holds them out) and come back once
+the short bench's run time is brought down, which is the first item of the
+next work. make start-ramp needs the start-up path and does not run on the
+first cut.

@@ -5,7 +5,8 @@ wisbit design review findings
 The architecture of the read column was reviewed before design work started,
 in three rounds. Each round worked concrete failing cases through the plan and
 the architecture was changed to remove them. Findings DR17 to DR24 came from
-a later reading of the first cut's netlists and waveforms, and DR25 to DR34
+a later reading of the first cut's netlists and waveforms, DR35 to DR42 from
+the review of the column transient and its work order, and DR25 to DR34
 from readings of the plan for the remaining work and of its work orders. The table below keeps the project's
 own record of each finding, the fix that the design carries, and the test or
 run that covers it. A finding whose test or run does not exist yet is marked
@@ -280,6 +281,62 @@ Table 1 lists the findings in the order in which they were raised.
      - oxide_headroom_v, the corner's vdd plus 30 mV less the largest bias,
        held at or above zero.
      - Open with DR20.
+   * - DR35
+     - serious
+     - The column transient stopped with "timestep too small" after nearly
+       every change, because the kit's compiled model returns a NaN at a
+       Newton iterate during a latch snap.
+     - column_read, weak_read and power_up run in segments of one read,
+       each from the handed state, with reruns at 3 ns and 1 ns caps.
+     - tests/segments.test and the column stand-in tests; the segmented and
+       unsegmented first cut at tt (design notes, 3.20); segment_reruns in
+       every CI run.
+   * - DR36
+     - moderate
+     - CI used more CPU than the plan's 210 core-minutes.
+     - Open. Bisection to 0.1 nA is in.
+     - ci_cpu_time in signoff/pending, with the closing note's CI times.
+   * - DR37
+     - moderate
+     - The start latches might come up in their run state on a slow ramp.
+     - The start-up path is shown on a 100 us ramp (DR42).
+     - make start-ramp (design notes, 2.6).
+   * - DR38
+     - serious
+     - A commit that meets a row must drop its pending row.
+     - Each commit that met a row dropped it, and the hold of design note
+       7.2 put the rows back with their reasons.
+     - CI.
+   * - DR39
+     - serious
+     - The repairs raise the short bench's CPU time for all 200 sa_offset
+       runs.
+     - Open. sa_offset was timed on the repaired bench at 150 to 230 s a
+       run, so the repairs are held out of the column.
+     - Design notes, 7.1 and 7.2; sa_offset_time in signoff/pending.
+   * - DR40
+     - serious
+     - The first comparison tests only boundaries on flat supply without the
+       start-up path.
+     - A second comparison with the start-up path, joined IREF and the tt
+       worst phase.
+     - Design notes, 3.20, Table 9: boundary states within 0.2 mV at the
+       first boundary and 0.02 mV after, energy explained by the step cap.
+   * - DR41
+     - serious
+     - The worst weak-read phase depends on the corner.
+     - benches/column_stimulus.tcl holds one phase a corner from a named
+       sa_read run.
+     - The repaired column at each corner's phase (design notes, 7); held
+       with the repairs, so column_worst_phase stays in signoff/pending.
+   * - DR42
+     - serious
+     - Only mismatch can make a start latch come up in its run state on a
+       slow ramp.
+     - start_ramp over 40 fixed-seed samples at ss_cold and ff_hot.
+     - make start-ramp: every sample came up in its start state, the
+       smallest split 15 mV on primed at ss_cold (design notes, 2.6). One
+       ff_hot sample ran outside signoff after a time-out.
 
 2 Recorded runs
 ===============

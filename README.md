@@ -44,7 +44,9 @@ The table below holds the figures of the whole sign-off run of 2026-12-22 (`make
 | weak_2na_hot (stretch) | 0 bits wrong | 0 | ss_cold, 70 C | met, schematic |
 | noise_margin (stretch) | at least 6 sigma | 24.8 sigma at ff_hot | all five | met, estimate from .noise |
 
-The column and its benches are unchanged since that run, so its figures stand. The start-up rows (start_up and the project's start_up_rest) came after it and are not met yet. From power-up the first cut's warm-up reads raise no DONE (2 at tt, 3 at ss_cold) and its lines start the first weak read 5.04 mV (tt) and 70.9 mV (ss_cold) from rest, against 0.7 mV (signoff sim of power_up, schematic, 2026-12-23). A start-up path that meets both rows at every corner exists, but with it in the column the column transient stopped at three corners, so it waits outside the column (design notes, 2.3 and 3.19).
+The column's circuits are unchanged since that run. Its benches now run in segments, and the segmented column_read at tt gave the same 32 bits, weak reads within 0.03 ns, the oxide bias within 13 uV and the energy within 0.3 % (design notes, 3.20).
+
+The repairs of the review (the start-up path, the completion logic that raises DONE after DOUT, IREF joined to VBN and the reads at each corner's worst supply phase) ran in the segmented column and met every row at every corner: 0 bits wrong, 500 ns at ss_cold, 0.773 V, 0.475 pJ at tt, 0 warm-up reads without DONE and at most 0.08 mV from rest, DONE 0.13 to 0.32 ns after DOUT with no extra crossing (signoff sim of each bench, schematic, each corner, 2026-12-23; design notes, 6 and 7). They are held out of the column because the short bench with them runs about three times as long, and CI would then pass its 120-minute limit (design notes, 7.2). The start-up rows (start_up and the project's start_up_rest) came after it and are not met yet. From power-up the first cut's warm-up reads raise no DONE (2 at tt, 3 at ss_cold) and its lines start the first weak read 5.04 mV (tt) and 70.9 mV (ss_cold) from rest, against 0.7 mV (signoff sim of power_up, schematic, 2026-12-23). A start-up path that meets both rows at every corner exists, but with it in the column the column transient stopped at three corners, so it waits outside the column (design notes, 2.3 and 3.19).
 
 The offset figures at each corner are given below. The pre-trim offset is the toggle point of a static test current at code 0, the residual is the same at the code that the trim procedure found at 27 C and 1.2 V, and the last column counts wrong or undecided reads of a 5 nA spot on either line at that code.
 
