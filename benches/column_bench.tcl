@@ -118,6 +118,22 @@ end
 }]
 }
 
+# A pattern cell's reading is judged against its bit pbitN. A read without
+# DONE is wrong and undecided. Runs inside sample_lines's judge.
+proc column::judge_lines {cell} {
+    return [subst -nocommands {
+  let expected = pbit$cell
+  let wrong = 0
+  if decided eq 0
+    let wrong = 1
+  end
+  if got ne expected
+    let wrong = 1
+  end
+  let undecided = 1 - decided
+}]
+}
+
 # ----------------------------------------------------------------------------
 # Run
 # ----------------------------------------------------------------------------

@@ -57,20 +57,11 @@ set body [column::body $settings [list ".include [dict get $settings pattern]"]]
 proc read_lines {read cell ts} {
     return [column::sample_lines $read $ts \
         "bits not measured: no sample of DOUT and DONE for cell $cell" \
-        [subst -nocommands {
-  let expected = pbit$cell
-  let wrong = 0
-  if decided eq 0
-    let wrong = 1
-  end
-  if got ne expected
-    let wrong = 1
-  end
-  let undecided = 1 - decided
+        "[column::judge_lines $cell][subst -nocommands {
   echo "cell $cell expected \$&expected read \$&got done \$&decided"
   echo "cell_wrong = \$&wrong"
   echo "cell_undecided = \$&undecided"
-}]]
+}]"]
 }
 
 # The read time runs from the selected WLB at VDD/2 to DOUT at VDD/2. The

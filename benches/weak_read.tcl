@@ -103,17 +103,7 @@ proc cell_lines {read cell ts} {
     set start [column::local [expr {$read * $cycle + $high - 10e-9}] $ts]
     set end [column::local [expr {($read + 1) * $cycle}] $ts]
     set judge [timing_lines xcol.wlb$cell $start $end]
-    append judge [subst -nocommands {
-  let expected = pbit$cell
-  let wrong = 0
-  if decided eq 0
-    let wrong = 1
-  end
-  if got ne expected
-    let wrong = 1
-  end
-  let undecided = 1 - decided
-}]
+    append judge [column::judge_lines $cell]
     append judge [echo_lines \
         "read $read cell $cell expected \$&expected read \$&got done \$&decided"]
     append judge {
