@@ -67,8 +67,8 @@ itblb  blb    0      {itest/2}
 * Precharge, trim and sense amplifier
 * ----------------------------------------------------------------------------
 xpre   vdd    0      vbp    bl   blb  puf_bl_precharge
-xtrim  vdd    0      iref   t0   t1   t2   t3   bl   blb  vbp  vbn  puf_trim_dac
-xsa    vdd    0      clk    bl   blb  vbn  wlen dout done puf_sense_amp
+xtrim  vdd    0      iref   t0   t1   t2   t3   bl   blb  vbp  puf_trim_dac
+xsa    vdd    0      clk    bl   blb  iref wlen dout done puf_sense_amp
 cdout  dout   0      5f
 cdone  done   0      5f
 

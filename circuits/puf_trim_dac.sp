@@ -2,7 +2,7 @@
 * puf_trim_dac.sp              Bias mirror and offset trim DAC
 * ============================================================================
 
-.subckt puf_trim_dac VDD VSS IREF T0 T1 T2 T3 BL BLB VBP VBN
+.subckt puf_trim_dac VDD VSS IREF T0 T1 T2 T3 BL BLB VBP
 
 * ----------------------------------------------------------------------------
 * Bias mirror
@@ -12,20 +12,14 @@
 * voltage and every saturated copy would read 10 % or more high.
 
 * IREF diode, five 4 nA units
-xref1              IREF         VBN        VSS          VSS  sg13_hv_nmos  w=1u     l=10u    $ 4 nA unit, long for matching
-xref2              IREF         VBN        VSS          VSS  sg13_hv_nmos  w=1u     l=10u    $ 4 nA unit
-xref3              IREF         VBN        VSS          VSS  sg13_hv_nmos  w=1u     l=10u    $ 4 nA unit
-xref4              IREF         VBN        VSS          VSS  sg13_hv_nmos  w=1u     l=10u    $ 4 nA unit
-xref5              IREF         VBN        VSS          VSS  sg13_hv_nmos  w=1u     l=10u    $ 4 nA unit
-
-* IREF to VBN tie
-* IREF and VBN are one net, but a subcircuit cannot join two of its ports.
-* The always-on pass gate carries no DC current, so it adds no drop.
-xtie_n             VBN          VDD        IREF         VSS  sg13_lv_nmos  w=1u     l=0.13u  $ low resistance for VBN transients
-xtie_p             VBN          VSS        IREF         VDD  sg13_lv_pmos  w=1u     l=0.13u  $ low resistance for VBN transients
+xref1              IREF         IREF       VSS          VSS  sg13_hv_nmos  w=1u     l=10u    $ 4 nA unit, long for matching
+xref2              IREF         IREF       VSS          VSS  sg13_hv_nmos  w=1u     l=10u    $ 4 nA unit
+xref3              IREF         IREF       VSS          VSS  sg13_hv_nmos  w=1u     l=10u    $ 4 nA unit
+xref4              IREF         IREF       VSS          VSS  sg13_hv_nmos  w=1u     l=10u    $ 4 nA unit
+xref5              IREF         IREF       VSS          VSS  sg13_hv_nmos  w=1u     l=10u    $ 4 nA unit
 
 * VBP leg
-xsink              VBP          VBN        VSS          VSS  sg13_hv_nmos  w=1u     l=10u    $ one 4 nA unit
+xsink              VBP          IREF       VSS          VSS  sg13_hv_nmos  w=1u     l=10u    $ one 4 nA unit
 xdiode1            VBP          VBP        VDD          VDD  sg13_lv_pmos  w=0.15u  l=5u     $ 0.5 nA unit, same cell as the line sources
 xdiode2            VBP          VBP        VDD          VDD  sg13_lv_pmos  w=0.15u  l=5u     $ 0.5 nA unit
 xdiode3            VBP          VBP        VDD          VDD  sg13_lv_pmos  w=0.15u  l=5u     $ 0.5 nA unit
