@@ -67,9 +67,15 @@ itblb  blb    0      {itest/2}
 * Precharge, trim and sense amplifier
 * ----------------------------------------------------------------------------
 xpre   vdd    0      vbp    bl   blb  puf_bl_precharge
-xtrim  vdd    0      iref   t0   t1   t2   t3   bl   blb  vbp  puf_trim_dac
+xtrim  vdd    0      iref   t0   t1   t2   t3   bl   blb  vbp  clk  done
++      puf_trim_dac
 xsa    vdd    0      clk    bl   blb  iref wlen dout done puf_sense_amp
 cdout  dout   0      5f
 cdone  done   0      5f
 
 .ic v(xsa.q)=0 v(xsa.qb)={vdd}
+
+* The short bench starts after power-up, so the trim DAC's start latch is
+* held in its run state. Its operating point would otherwise take the
+* power-up state and keep the start-up bias on.
+rrun   xtrim.run vdd 1k

@@ -2,7 +2,7 @@
 * puf_trim_dac.sp              Bias mirror and offset trim DAC
 * ============================================================================
 
-.subckt puf_trim_dac VDD VSS IREF T0 T1 T2 T3 BL BLB VBP
+.subckt puf_trim_dac VDD VSS IREF T0 T1 T2 T3 BL BLB VBP CLK DONE
 
 * ----------------------------------------------------------------------------
 * Bias mirror
@@ -138,5 +138,56 @@ xswitch0_dump      VSS          bit0       branch0      VDD  sg13_lv_pmos  w=0.1
 xcell_sign         branch_sign  VBP        VDD          VDD  sg13_lv_pmos  w=0.15u  l=5u     $ 0.5 nA unit
 xswitch_sign_blb   BLB          t3_n       branch_sign  VDD  sg13_lv_pmos  w=0.15u  l=0.13u  $ minimum, least line capacitance
 xswitch_sign_dump  VSS          t3_p       branch_sign  VDD  sg13_lv_pmos  w=0.15u  l=0.13u  $ matches the line switches
+
+* ----------------------------------------------------------------------------
+* Start-up
+* ----------------------------------------------------------------------------
+* From power-up until the first DONE of the second read, a charger lifts VBN
+* to near its rest and a short sink pulls about 30 nA from VBP, so VBP and
+* both lines reach rest within the warm-up reads. The first read's DONE is
+* ignored because it can fire while VL and VR were precharged on a supply
+* still ramping. Each latch powers up with its first node low, because the
+* pull-up of its second node is much the stronger.
+
+* primed, set while CLK is low
+xprimed_p1         primed_n     primed     VDD          VDD  sg13_lv_pmos  w=0.3u   l=0.13u  $ strong, wins at power-up
+xprimed_n1         primed_n     primed     VSS          VSS  sg13_lv_nmos  w=0.3u   l=0.13u  $ static logic
+xprimed_p2         primed       primed_n   VDD          VDD  sg13_lv_pmos  w=0.15u  l=1u     $ weak, loses at power-up
+xprimed_n2         primed       primed_n   VSS          VSS  sg13_lv_nmos  w=0.15u  l=1u     $ weak, the set device overrides it
+xprimed_set        primed       CLK        VDD          VDD  sg13_lv_pmos  w=0.6u   l=0.13u  $ beats the weak hold
+
+* armed, set while CLK is high after primed
+xarmed_p1          armed_n      armed      VDD          VDD  sg13_lv_pmos  w=0.3u   l=0.13u  $ strong, wins at power-up
+xarmed_n1          armed_n      armed      VSS          VSS  sg13_lv_nmos  w=0.3u   l=0.13u  $ static logic
+xarmed_p2          armed        armed_n    VDD          VDD  sg13_lv_pmos  w=0.15u  l=1u     $ weak, loses at power-up
+xarmed_n2          armed        armed_n    VSS          VSS  sg13_lv_nmos  w=0.15u  l=0.5u   $ long, off for good once armed, little leakage
+xarmed_set1        armed_n      CLK        armed_mid    VSS  sg13_lv_nmos  w=0.6u   l=0.13u  $ series pair beats the pull-up
+xarmed_set2        armed_mid    primed     VSS          VSS  sg13_lv_nmos  w=0.6u   l=0.13u  $ series pair beats the pull-up
+xarmed_cap_high    armed_n      VDD                             cap_cmim      w=3u     l=3u     $ about 13 fF, lifts armed_n with the supply
+xarmed_cap_low     armed        VSS                             cap_cmim      w=3u     l=3u     $ about 13 fF, holds armed low on the ramp
+
+* run, set by DONE after armed; start is its complement
+xrun_p1            start        run        VDD          VDD  sg13_lv_pmos  w=0.3u   l=0.13u  $ strong, wins at power-up
+xrun_n1            start        run        VSS          VSS  sg13_lv_nmos  w=0.3u   l=0.13u  $ static logic
+xrun_p2            run          start      VDD          VDD  sg13_lv_pmos  w=0.15u  l=1u     $ weak, loses at power-up
+xrun_n2            run          start      VSS          VSS  sg13_lv_nmos  w=0.15u  l=0.5u   $ long, off for good once run, little leakage
+xrun_set1          start        DONE       run_mid      VSS  sg13_lv_nmos  w=0.6u   l=0.13u  $ series pair beats the pull-up
+xrun_set2          run_mid      armed      VSS          VSS  sg13_lv_nmos  w=0.6u   l=0.13u  $ series pair beats the pull-up
+xrun_cap_high      start        VDD                             cap_cmim      w=3u     l=3u     $ about 13 fF, lifts start with the supply
+xrun_cap_low       run          VSS                             cap_cmim      w=3u     l=3u     $ about 13 fF, holds run low on the ramp
+xrun_buf_p         enable_n     start      VDD          VDD  sg13_lv_pmos  w=0.3u   l=0.13u  $ keeps the charger's gates off the latch
+xrun_buf_n         enable_n     start      VSS          VSS  sg13_lv_nmos  w=0.15u  l=0.5u   $ long, off for good once run, little leakage
+
+* VBN charger, on while VBN is below the trip of the sense device
+xvbn_load          vbn_low      enable_n   VDD          VDD  sg13_lv_pmos  w=0.15u  l=10u    $ about 0.1 uA, sets the trip
+xvbn_sense         vbn_low      IREF       VSS          VSS  sg13_lv_nmos  w=0.15u  l=1u     $ lv trip, below VBN rest at every corner
+xvbn_inv_p         charge_n     vbn_low    VDD          VDD  sg13_lv_pmos  w=0.15u  l=0.5u   $ long, limits crowbar current
+xvbn_inv_n         charge_n     vbn_low    VSS          VSS  sg13_lv_nmos  w=0.15u  l=0.5u   $ long, limits crowbar current
+xvbn_gate          charge_mid   enable_n   VDD          VDD  sg13_hv_pmos  w=0.3u   l=0.4u   $ hv, so its leakage does not lift VBN
+xvbn_charge        IREF         charge_n   charge_mid   VDD  sg13_lv_pmos  w=0.15u  l=4u     $ a few hundred nA into VBN
+
+* VBP boost
+xboost             VBP          IREF       boost_mid    VSS  sg13_hv_nmos  w=2u     l=2.5u   $ about eight 4 nA units, short to keep VBN light
+xboost_gate        boost_mid    start      VSS          VSS  sg13_hv_nmos  w=0.3u   l=0.45u  $ hv, so its leakage does not pull on VBP
 
 .ends puf_trim_dac

@@ -20,7 +20,7 @@ xpair  VPUF VSS BL BLB
 +      puf_bitline_pair
 
 xpre   VDD VSS VBP BL BLB puf_bl_precharge
-xtrim  VDD VSS IREF T0 T1 T2 T3 BL BLB VBP puf_trim_dac
+xtrim  VDD VSS IREF T0 T1 T2 T3 BL BLB VBP CLK DONE puf_trim_dac
 xsa    VDD VSS CLK BL BLB IREF WLEN DOUT DONE puf_sense_amp
 
 .ends wisbit_column

@@ -37,8 +37,9 @@ iblb   VDD    BLB    4n
 rvbp   VBP    VSS    1meg
 .ends puf_bl_precharge
 
-.subckt puf_trim_dac VDD VSS IREF T0 T1 T2 T3 BL BLB VBP
+.subckt puf_trim_dac VDD VSS IREF T0 T1 T2 T3 BL BLB VBP CLK DONE
 rref   IREF   VSS    10meg
+rrun   run    VSS    1meg
 .ends puf_trim_dac
 
 .subckt puf_sense_amp VDD VSS CLK BL BLB VBN WLEN DOUT DONE
