@@ -15,13 +15,16 @@ namespace eval stimulus {
     variable rippleEdge 1e-9
 
     # Phase of the square wave in every read, from its rising edge to the
-    # CLK fall. The first cut's column reads all meet it at its rising edge.
+    # CLK fall. Each is the phase of the corner's slowest weak read in
+    # sa_read with the completion logic and the start-up path (signoff sim
+    # of sa_read, schematic, each corner, 2026-12-23), and it holds for the
+    # whole run.
     variable phases {
-        tt      0
-        ss_cold 0
-        ff_hot  0
-        sf_hot  0
-        fs_cold 0
+        tt      6.25e-9
+        ss_cold 6.25e-9
+        ff_hot  12.5e-9
+        sf_hot  18.75e-9
+        fs_cold 50e-9
     }
 }
 
