@@ -137,10 +137,10 @@ The column then carried the first cut until its transient could run
 through its decisions at every corner. With the column benches in segments
 (note 3.20) the repaired column read every bit right at every corner
 (section 7), with an iteration limit of 500 for the operating point
-(itl1), but the repair is held out of the column for CI time (note 7.2). Without it the operating point
-of sa_read's weak reads at ss_cold failed in gmin and source stepping, at
-every step cap, once the completion logic and the start-up path were both
-in the short bench.
+(itl1), and it is in the column since the repairs came back (note 7.2).
+Without that limit the operating point of sa_read's weak reads at ss_cold
+failed in gmin and source stepping, at every step cap, once the completion
+logic and the start-up path were both in the short bench.
 
 2 Bias
 ======
@@ -191,42 +191,42 @@ on the power_up bench, where it met both start-up rows at every corner.
 
 With the path in the column, the unsegmented column_read stopped at three
 corners, as note 3.19 describes. In segments (note 3.20) it met both
-start-up rows at every corner (section 6), but it is held out of the column
-for CI time (note 7.2). It is given below.
+start-up rows at every corner (section 6), and it is in the column since
+the repairs came back (note 7.2). Its devices, from puf_trim_dac, are:
 
 ::
 
-  xprimed_p1  primed_n   primed    VDD        VDD  sg13_lv_pmos w=0.3u  l=0.13u
-  xprimed_n1  primed_n   primed    VSS        VSS  sg13_lv_nmos w=0.3u  l=0.13u
-  xprimed_p2  primed     primed_n  VDD        VDD  sg13_lv_pmos w=0.15u l=1u
-  xprimed_n2  primed     primed_n  VSS        VSS  sg13_lv_nmos w=0.15u l=1u
-  xprimed_set primed     CLK       VDD        VDD  sg13_lv_pmos w=0.6u  l=0.13u
-  xarmed_p1   armed_n    armed     VDD        VDD  sg13_lv_pmos w=0.3u  l=0.13u
-  xarmed_n1   armed_n    armed     VSS        VSS  sg13_lv_nmos w=0.3u  l=0.13u
-  xarmed_p2   armed      armed_n   VDD        VDD  sg13_lv_pmos w=0.15u l=1u
-  xarmed_n2   armed      armed_n   VSS        VSS  sg13_lv_nmos w=0.15u l=0.5u
-  xarmed_s1   armed_n    CLK       armed_mid  VSS  sg13_lv_nmos w=0.6u  l=0.13u
-  xarmed_s2   armed_mid  primed    VSS        VSS  sg13_lv_nmos w=0.6u  l=0.13u
-  xarmed_ch   armed_n    VDD       cap_cmim   w=3u l=3u
-  xarmed_cl   armed      VSS       cap_cmim   w=3u l=3u
-  xrun_p1     start      run       VDD        VDD  sg13_lv_pmos w=0.3u  l=0.13u
-  xrun_n1     start      run       VSS        VSS  sg13_lv_nmos w=0.3u  l=0.13u
-  xrun_p2     run        start     VDD        VDD  sg13_lv_pmos w=0.15u l=1u
-  xrun_n2     run        start     VSS        VSS  sg13_lv_nmos w=0.15u l=0.5u
-  xrun_s1     start      DONE      run_mid    VSS  sg13_lv_nmos w=0.6u  l=0.13u
-  xrun_s2     run_mid    armed     VSS        VSS  sg13_lv_nmos w=0.6u  l=0.13u
-  xrun_ch     start      VDD       cap_cmim   w=3u l=3u
-  xrun_cl     run        VSS       cap_cmim   w=3u l=3u
-  xrun_bp     enable_n   start     VDD        VDD  sg13_lv_pmos w=0.3u  l=0.13u
-  xrun_bn     enable_n   start     VSS        VSS  sg13_lv_nmos w=0.15u l=0.5u
-  xvbn_load   vbn_low    enable_n  VDD        VDD  sg13_lv_pmos w=0.15u l=10u
-  xvbn_sense  vbn_low    IREF      VSS        VSS  sg13_lv_nmos w=0.15u l=1u
-  xvbn_ip     charge_n   vbn_low   VDD        VDD  sg13_lv_pmos w=0.15u l=0.5u
-  xvbn_in     charge_n   vbn_low   VSS        VSS  sg13_lv_nmos w=0.15u l=0.5u
-  xvbn_gate   charge_mid enable_n  VDD        VDD  sg13_hv_pmos w=0.3u  l=0.4u
-  xvbn_charge IREF       charge_n  charge_mid VDD  sg13_lv_pmos w=0.15u l=4u
-  xboost      VBP        IREF      boost_mid  VSS  sg13_hv_nmos w=2u    l=2.5u
-  xboost_gate boost_mid  start     VSS        VSS  sg13_hv_nmos w=0.3u  l=0.45u
+  xprimed_p1        primed_n   primed     VDD        VDD  sg13_lv_pmos  w=0.3u l=0.13u
+  xprimed_n1        primed_n   primed     VSS        VSS  sg13_lv_nmos  w=0.3u l=0.13u
+  xprimed_p2        primed     primed_n   VDD        VDD  sg13_lv_pmos  w=0.15u l=1u
+  xprimed_n2        primed     primed_n   VSS        VSS  sg13_lv_nmos  w=0.15u l=1u
+  xprimed_set       primed     CLK        VDD        VDD  sg13_lv_pmos  w=0.6u l=0.13u
+  xarmed_p1         armed_n    armed      VDD        VDD  sg13_lv_pmos  w=0.3u l=0.13u
+  xarmed_n1         armed_n    armed      VSS        VSS  sg13_lv_nmos  w=0.3u l=0.13u
+  xarmed_p2         armed      armed_n    VDD        VDD  sg13_lv_pmos  w=0.15u l=1u
+  xarmed_n2         armed      armed_n    VSS        VSS  sg13_lv_nmos  w=0.15u l=0.5u
+  xarmed_set1       armed_n    CLK        armed_mid  VSS  sg13_lv_nmos  w=0.6u l=0.13u
+  xarmed_set2       armed_mid  primed     VSS        VSS  sg13_lv_nmos  w=0.6u l=0.13u
+  xarmed_cap_high   armed_n    VDD        cap_cmim w=3u l=3u
+  xarmed_cap_low    armed      VSS        cap_cmim w=3u l=3u
+  xrun_p1           start      run        VDD        VDD  sg13_lv_pmos  w=0.3u l=0.13u
+  xrun_n1           start      run        VSS        VSS  sg13_lv_nmos  w=0.3u l=0.13u
+  xrun_p2           run        start      VDD        VDD  sg13_lv_pmos  w=0.15u l=1u
+  xrun_n2           run        start      VSS        VSS  sg13_lv_nmos  w=0.15u l=0.5u
+  xrun_set1         start      DONE       run_mid    VSS  sg13_lv_nmos  w=0.6u l=0.13u
+  xrun_set2         run_mid    armed      VSS        VSS  sg13_lv_nmos  w=0.6u l=0.13u
+  xrun_cap_high     start      VDD        cap_cmim w=3u l=3u
+  xrun_cap_low      run        VSS        cap_cmim w=3u l=3u
+  xrun_buf_p        enable_n   start      VDD        VDD  sg13_lv_pmos  w=0.3u l=0.13u
+  xrun_buf_n        enable_n   start      VSS        VSS  sg13_lv_nmos  w=0.15u l=0.5u
+  xvbn_load         vbn_low    enable_n   VDD        VDD  sg13_lv_pmos  w=0.15u l=10u
+  xvbn_sense        vbn_low    IREF       VSS        VSS  sg13_lv_nmos  w=0.15u l=1u
+  xvbn_inv_p        charge_n   vbn_low    VDD        VDD  sg13_lv_pmos  w=0.15u l=0.5u
+  xvbn_inv_n        charge_n   vbn_low    VSS        VSS  sg13_lv_nmos  w=0.15u l=0.5u
+  xvbn_gate         charge_mid enable_n   VDD        VDD  sg13_hv_pmos  w=0.3u l=0.4u
+  xvbn_charge       IREF       charge_n   charge_mid VDD  sg13_lv_pmos  w=0.15u l=4u
+  xboost            VBP        IREF       boost_mid  VSS  sg13_hv_nmos  w=2u l=2.5u
+  xboost_gate       boost_mid  start      VSS        VSS  sg13_hv_nmos  w=0.3u l=0.45u
 
 2.4 Start latch powered up in its run state
 -------------------------------------------
@@ -535,7 +535,7 @@ thrown out as unmeasured. Values found on a waveform now start at -10 and
 are rejected below -5.
 
 3.17 Timestep stops in the eight-phase sa_read
----------------------------------------------
+----------------------------------------------
 
 sa_read makes 24 latch decisions in one process, against one in the first
 cut. In sa_offset the first cut stopped with "timestep too small" on about
@@ -947,8 +947,8 @@ every warm-up read and read both 2 nA cells right, in 555 and 556 ns
 
 This section gives the column with the joined IREF net, the start-up path,
 the repaired sense amplifier and the reads at each corner's worst
-weak-read phase, as it ran in segments before it was held out of the
-project's column (note 7.2). Table 10 gives the repaired sense amplifier on sa_read at eight
+weak-read phase, which is the project's column since the repairs came
+back (note 7.2). Table 10 gives the repaired sense amplifier on sa_read at eight
 supply phases (signoff sim of sa_read, schematic, each corner,
 2026-12-23, ss_cold with itl1 = 500), from which the column's phases were
 taken.
@@ -1061,27 +1061,75 @@ all, about 33 a corner against the 11 of the plan (section 7.1).
 
 On this machine a segment of the column took 25 to 40 s with few other
 simulations and 60 to 90 s with every core busy, for about 1600 time points
-a read. The short bench runs about three times as long per sample as it did
-on the first cut: eight sa_offset samples at tt took 150 to 230 s each with
-eight at once (signoff sim of sa_offset, schematic, 2026-12-23), against
-52 to 56 s for the first cut in the same conditions. The plan's budget of
-210 core-minutes for CI therefore does not hold, and signoff/pending keeps
-the CPU time open.
+a read. Before the change of note 7.3 the short bench ran about three
+times as long per sample as it did on the first cut: eight sa_offset
+samples at tt took 150 to 230 s each with eight at once (signoff sim of
+sa_offset, schematic, 2026-12-23), against 52 to 56 s for the first cut in
+the same conditions. With it a run takes about 1.5 times as long as the
+first cut's. The plan's budget of 210 core-minutes for CI does not hold
+either way, and signoff/pending keeps the CPU time open.
 
-7.2 Repairs held out of the column
-----------------------------------
+7.2 Repairs held out and brought back
+-------------------------------------
 
 The repairs of sections 1.4 and 2.3, the joined IREF net and the
 worst-phase reads met every row that they were built for and kept every
-row met before, at every corner, in the runs of sections 6 and 7. They are
-still held out of the column in the project, which keeps the first cut's
-circuits and reads every column read at the square wave's rising edge,
-because CI would not finish. On this machine the first cut's CI comes to
-about 355 core-minutes (sa_offset about 180, column_read in segments about
-125). With the repairs sa_offset alone would take 500 to 770 core-minutes
-over its 200 runs and column_read about 165, about 700 in all, which passes
-the 120-minute CI limit on 8 cores. The repairs are in the project's
-history (the commits before the one that holds them out) and come back once
-the short bench's run time is brought down, which is the first item of the
-next work. make start-ramp needs the start-up path and does not run on the
-first cut.
+row met before, at every corner, in the runs of sections 6 and 7. Commit
+5f06324 still held them out of the project's column, because with sa_offset
+at 150 to 230 s a run CI came to an estimated 700 core-minutes and would
+have passed the 120-minute CI limit on 8 cores. Most of that was the short
+bench's operating points (note 7.3). With gmin stepping from the start the
+repairs came back, each restored from the commit that first built it, with
+sa_offset's change in the commit of the repaired sense amplifier.
+
+7.3 Operating points of the short bench
+---------------------------------------
+
+One read of the repaired short bench at tt (code 0, 27 C, 1.2 V, sample 1,
+run by hand with ngspice on the netlist that signoff wrote) spent 677
+iterations on its operating point: direct Newton failed after the 500 that
+itl1 allows, and dynamic gmin stepping then took 177. The transient took
+about 2,500 iterations at 750 time points, about 190 of them in the 4 ns
+of the decision, where the completion logic's gates switch, and about 15 at
+each edge of the supply square wave. With the direct attempt gone (option
+noopiter, which sa_offset sends to its session) the operating point and a
+0.1 ns transient step took 255 to 283 iterations at the four settings
+tried (codes 0, 1 and -3 at 27 C and 1.2 V, and the tt netlist at -40 C and 1.08 V).
+
+- Two samples at tt took 98 s instead of 131 s with both at once and gave
+  the same codes and figures (signoff sim of sa_offset, schematic,
+  2026-12-23).
+- Eight samples at each corner, eight at once, took 68 to 166 s a run,
+  91 s on average and 100 to 166 s at ss_cold, against 150 to 230 s at tt
+  before (note 7.1). Forty samples at sf_hot took 7.7 minutes on 8 cores,
+  and offset_residual came to 1.248 nA at 3 sigma against 1.5 (signoff sim
+  of sa_offset, schematic, 2026-12-23).
+- On the first cut direct Newton converges, so noopiter saved nothing
+  there (two samples at tt, 65 s either way, same figures).
+
+The first CI run with the repairs (fresh clone of commit c81915d,
+2026-12-23) failed on trim_transfer at ss_cold: the operating point at code
+4 failed in dynamic gmin, true gmin and source stepping, each started after
+direct Newton had failed. The same operating point alone, run by hand on
+that run's netlist, failed the same way, and converged in 302 iterations
+with noopiter. trim_transfer now sends noopiter too, and met
+trim_monotonic at every corner, its smallest step 0.468 nA at fs_cold
+(signoff sim of trim_transfer, schematic, each corner, 2026-12-23).
+sa_read and read_noise run without it and passed in that CI run.
+
+That CI run took 87.5 minutes on 8 cores and 617 CPU minutes, tests
+included; the specification's benches took 4810 s. column_read took about
+50 minutes a corner with every core busy, and the 200 sa_offset runs filled
+the other cores. The plan's 210 core-minutes and its aim of 30 minutes are
+far off, and signoff/pending keeps ci_cpu_time open.
+
+Two other ways were tried and dropped:
+
+- A .nodeset of every node from one operating point, at code 0, let the
+  reads at code 0 converge in about 30 iterations, but at codes 1, -1, -3
+  and -8 gmin stepping ran all the same, so a sample gained little (two
+  samples at tt, 110 s).
+- Second-order gear halved the time points of one read, but over two
+  samples at tt the reads stopped with "timestep too small" 2 to 12 times
+  a sample, and one sample kept another trim code. Integration stays first
+  order.

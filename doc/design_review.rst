@@ -149,39 +149,35 @@ Table 1 lists the findings in the order in which they were raised.
      - The bias was not settled when the key read started. The first three
        warm-up reads raised no DONE at tt and ss_cold, and the first weak
        read at ss_cold started with BL 9.9 mV (about 1.45 nA) from rest.
-     - Open. A start-up path in the trim DAC, held by latches that power up
-       in their start state and released by the second read's DONE, charges
-       VBN and pulls VBP with about eight IREF units. It meets both start-up
-       rows at every corner, but with it in the column the column transient
-       stopped (design notes, 2.3 and 3.19), so the column keeps the first
-       cut.
+     - A start-up path in the trim DAC, held by latches that power up in
+       their start state and released by the second read's DONE, charges
+       VBN and pulls VBP with about eight IREF units (design notes, 2.3).
+       The column runs it in segments (DR35).
      - power_up at every corner, from a supply ramp with IREF starting,
        prints wrong_reads for start_up and each line's distance from rest at
-       the first weak read for the project's row start_up_rest. The first
-       cut fails both, and signoff/pending lists them.
+       the first weak read for the project's row start_up_rest, in every CI
+       run.
    * - DR18
      - serious
      - Every bench locked the supply square wave to the read clock, so the
        printed race and weak read times were not the worst phase.
      - sa_read takes every race at eight phases of the square wave, 12.5 ns
-       apart. Placing the column reads at the worst weak-read phase is open
-       with the column transient (design notes, 3.19).
+       apart, and the column's reads sit at each corner's worst weak-read
+       phase (DR41).
      - sa_read prints the worst t0 and weak read time with their phases at
-       every corner, and sa_race_time holds the worst t0. signoff/pending
-       lists the column's phase.
+       every corner, and sa_race_time holds the worst t0. column_read and
+       weak_read run at the phases of benches/column_stimulus.tcl.
    * - DR19
      - serious
      - DONE rose up to 3.2 ns before DOUT settled, and in a balanced race
        DOUT pulsed after DONE.
-     - Open. A repaired sense amplifier takes DONE from the settled decision,
+     - The repaired sense amplifier takes DONE from the settled decision,
        feeds the SR latch through identical buffers and turns the mirror
-       outputs off from EN's first inverter. It meets both rows on the short
-       bench but stops the column transient (design notes, 1.4), so the
-       column keeps the first cut.
+       outputs off from EN's first inverter (design notes, 1.4).
      - sa_read prints done_after_dout_ns and dout_crossings over every phase
-       of the balanced race and both weak reads. The first cut fails the
-       project's rows sa_done_after_dout and sa_dout_crossings at every
-       corner, and signoff/pending lists both.
+       of the balanced race and both weak reads, held by the project's rows
+       sa_done_after_dout and sa_dout_crossings at every corner; the first
+       cut failed both.
    * - DR20
      - moderate
      - The word line's rising edge kicks the read cell's gate node above
@@ -211,11 +207,10 @@ Table 1 lists the findings in the order in which they were raised.
    * - DR24
      - moderate
      - The trim DAC tied IREF to VBN through an always-on pass gate.
-     - IREF is to be the trim DAC's only bias port, with wisbit_column
-       joining the sense amplifier's VBN to the IREF net. Open with the
-       column transient (design notes, 3.19).
-     - signoff/pending lists it. LVS of the drawn trim DAC comes with its
-       drawing.
+     - IREF is the trim DAC's only bias port, and wisbit_column joins the
+       sense amplifier's VBN to the IREF net.
+     - The column benches run the joined net. LVS of the drawn trim DAC
+       comes with its drawing.
    * - DR25
      - serious
      - Once the sense amplifier is drawn, a circuit fault in its schematic
@@ -294,7 +289,8 @@ Table 1 lists the findings in the order in which they were raised.
    * - DR36
      - moderate
      - CI used more CPU than the plan's 210 core-minutes.
-     - Open. Bisection to 0.1 nA is in.
+     - Open. Bisection to 0.1 nA is in, and sa_offset's operating points
+       start with gmin stepping (design notes, 7.3).
      - ci_cpu_time in signoff/pending, with the closing note's CI times.
    * - DR37
      - moderate
@@ -304,16 +300,18 @@ Table 1 lists the findings in the order in which they were raised.
    * - DR38
      - serious
      - A commit that meets a row must drop its pending row.
-     - Each commit that met a row dropped it, and the hold of design note
-       7.2 put the rows back with their reasons.
+     - Each commit that met a row dropped it. The hold of design note 7.2
+       put the rows back with their reasons, and the commits that brought
+       the repairs back dropped them again.
      - CI.
    * - DR39
      - serious
      - The repairs raise the short bench's CPU time for all 200 sa_offset
        runs.
-     - Open. sa_offset was timed on the repaired bench at 150 to 230 s a
-       run, so the repairs are held out of the column.
-     - Design notes, 7.1 and 7.2; sa_offset_time in signoff/pending.
+     - sa_offset was timed on the repaired bench at 150 to 230 s a run, and
+       the repairs were held out. With gmin stepping from the start a run
+       took 68 to 166 s with eight at once, and the repairs came back.
+     - Design notes, 7.1 to 7.3; sa_offset_time in signoff/pending.
    * - DR40
      - serious
      - The first comparison tests only boundaries on flat supply without the
@@ -327,8 +325,8 @@ Table 1 lists the findings in the order in which they were raised.
      - The worst weak-read phase depends on the corner.
      - benches/column_stimulus.tcl holds one phase a corner from a named
        sa_read run.
-     - The repaired column at each corner's phase (design notes, 7); held
-       with the repairs, so column_worst_phase stays in signoff/pending.
+     - The repaired column at each corner's phase (design notes, 7), and
+       column_read and weak_read in every CI run.
    * - DR42
      - serious
      - Only mismatch can make a start latch come up in its run state on a

@@ -4,7 +4,7 @@ wisbit is a hard macro on IHP SG13G2 that reads a column of 32 soft-oxide-breakd
 
 ## 1 Block diagram
 
-The column holds five blocks. The sense amplifier times its own word line, and the trim DAC and the line bias take all their current from IREF. The trim DAC also holds the bias start-up path, which speeds VBN, VBP and the lines to rest after power-up and is released by the DONE of the second read.
+The column holds five blocks. The sense amplifier times its own word line, and the trim DAC and the line bias take all their current from IREF. The trim DAC also holds the bias start-up path, which speeds VBN, VBP and the lines to rest after power-up and is released by the DONE of the second read. Its latches come up in their start state while the supply ramps with CLK high, so CLK starts only once VDD is within its range of 1.08 to 1.32 V (design notes, 2.6).
 
 ```
           A[4:0] DSEL              CLK         TRIM[3:0]   IREF
@@ -28,41 +28,30 @@ VPUF  +--------v---------+  BL   | VL/VR race, |  trim      |
 
 ## 2 Results
 
-The table below holds the figures of the whole sign-off run of 2026-12-22 (`make check` in a fresh clone of commit 833eee6, schematic, all five corners, 40 mismatch samples a corner for the offset rows). Every figure comes from the schematic, because the sense amplifier and the trim DAC are not drawn yet. The specification binds the read rows to extracted transistors, so signoff/pending keeps both drawn blocks open until their extractions are read.
+The table below holds the figures of the sign-off run of 2026-12-23 on the column with the repairs of the review (`make check` in a fresh clone of commit c81915d, schematic, all five corners, 40 mismatch samples a corner for the offset rows). That run failed only on trim_transfer at ss_cold, whose operating point did not converge; the fix is in commit 88f0aa2 (design notes, 7.3). Every figure comes from the schematic, because the sense amplifier and the trim DAC are not drawn yet. The specification binds the read rows to extracted transistors, so signoff/pending keeps both drawn blocks open until their extractions are read.
 
 | Row | Limit | Figure | Corner | Status |
 |-----|-------|--------|--------|--------|
 | read_typical | 0 bits wrong | 0 | tt | met, schematic |
 | read_corners | 0 bits wrong | 0 at every corner | all five | met, schematic |
-| oxide_bias | at least 0.6 V | 0.775 V | ss_cold | met, schematic |
-| read_time | at most 2000 ns | 446 ns | ss_cold | met, schematic |
-| read_energy | at most 0.6 pJ | 0.408 pJ | tt | met, schematic |
-| offset_pretrim | sigma at most 1.0 nA | 0.633 nA sigma at fs_cold | all five | met, schematic |
-| offset_residual | within 1.5 nA at 3 sigma | -1.261 nA at sf_hot | all five | met, schematic |
+| start_up | 0 wrong warm-up or weak reads from power-up | 0 at every corner | all five | met, schematic |
+| oxide_bias | at least 0.6 V | 0.773 V | ss_cold | met, schematic |
+| read_time | at most 2000 ns | 500.1 ns | ss_cold | met, schematic |
+| read_energy | at most 0.6 pJ | 0.475 pJ | tt | met, schematic |
+| offset_pretrim | sigma at most 1.0 nA | met at every corner | all five | met, schematic |
+| offset_residual | within 1.5 nA at 3 sigma | met at every corner | all five | met, schematic |
 | model_read_time | within 15 % | | tt | model not built |
 | sequencer rows | | | | sequencer not built |
 | weak_2na_hot (stretch) | 0 bits wrong | 0 | ss_cold, 70 C | met, schematic |
-| noise_margin (stretch) | at least 6 sigma | 24.8 sigma at ff_hot | all five | met, estimate from .noise |
+| noise_margin (stretch) | at least 6 sigma | 24.1 sigma at ff_hot | all five | met, estimate from .noise |
 
-The column's circuits are unchanged since that run. Its benches now run in segments, and the segmented column_read at tt gave the same 32 bits, weak reads within 0.03 ns, the oxide bias within 13 uV and the energy within 0.3 % (design notes, 3.20).
+The offset figures of that run were not kept; a separate run of sa_offset at sf_hot over the same 40 samples gave a pre-trim sigma of 0.495 nA and a residual of 1.248 nA at 3 sigma, with trim codes -4 to 3 and no weak read wrong (signoff sim of sa_offset, schematic, 2026-12-23).
 
-The repairs of the review (the start-up path, the completion logic that raises DONE after DOUT, IREF joined to VBN and the reads at each corner's worst supply phase) ran in the segmented column and met every row at every corner: 0 bits wrong, 500 ns at ss_cold, 0.773 V, 0.475 pJ at tt, 0 warm-up reads without DONE and at most 0.08 mV from rest, DONE 0.13 to 0.32 ns after DOUT with no extra crossing (signoff sim of each bench, schematic, each corner, 2026-12-23; design notes, 6 and 7). They are held out of the column because the short bench with them runs about three times as long, and CI would then pass its 120-minute limit (design notes, 7.2). The start-up rows (start_up and the project's start_up_rest) came after it and are not met yet. From power-up the first cut's warm-up reads raise no DONE (2 at tt, 3 at ss_cold) and its lines start the first weak read 5.04 mV (tt) and 70.9 mV (ss_cold) from rest, against 0.7 mV (signoff sim of power_up, schematic, 2026-12-23). A start-up path that meets both rows at every corner exists, but with it in the column the column transient stopped at three corners, so it waits outside the column (design notes, 2.3 and 3.19).
+Each column read takes the corner's worst supply phase from sa_read, and the column runs in segments. Its weak reads took 203.9 / 204.0 ns (BL / BLB) at tt, 499.9 / 500.1 at ss_cold, 89.2 / 89.2 at ff_hot, 281.6 / 282.0 at sf_hot and 325.2 / 325.3 at fs_cold, and in each of them DONE rose 0.17 to 0.46 ns after DOUT crossed VDD/2. The segments needed 3, 9, 0, 0 and 4 reruns in that order. From power-up every warm-up read raised DONE at every corner, the first DONE came 0.50 to 0.72 us after the supply ramp began, and the lines started the first weak read at most 0.079 mV from rest (ff_hot), against 0.7 mV. The read energy at tt is 0.475 pJ: the completion logic and the start-up path raised it from the first cut's 0.408 pJ.
 
-The offset figures at each corner are given below. The pre-trim offset is the toggle point of a static test current at code 0, the residual is the same at the code that the trim procedure found at 27 C and 1.2 V, and the last column counts wrong or undecided reads of a 5 nA spot on either line at that code.
+The project adds rows of its own. On the short bench at the worst of eight supply phases, the zero-difference race (sa_read.t0_ns) lasts 968 ns at tt and 1620 ns at ss_cold, its worst corner, against 2000 ns, DONE rises 0.126 to 0.322 ns after DOUT has settled, and DOUT never crosses VDD/2 again (sa_done_after_dout and sa_dout_crossings; signoff sim of sa_read, schematic, each corner, 2026-12-23; design notes, 7). The smallest trim step as the latch sees it (trim_transfer) is 0.468 nA at fs_cold, and no step is negative (signoff sim of trim_transfer, schematic, each corner, 2026-12-23). The decoder selects every row with no wrong output, and its slowest word-line edge is 0.35 ns at ss_cold against 10 ns (sign-off run of 2026-12-22, commit 833eee6; the decoder has not changed since).
 
-| Corner | Pre-trim mean (nA) | Pre-trim sigma (nA) | Residual mean - 3 sigma (nA) | Residual mean + 3 sigma (nA) | Trim codes | weak_errors |
-|--------|------|-------|--------|-------|---------|---|
-| tt      | 0.100 | 0.588 | -1.020 | 0.875 | -2 to 3 | 0 |
-| ss_cold | 0.080 | 0.620 | -0.939 | 0.894 | -2 to 3 | 0 |
-| ff_hot  | 0.130 | 0.528 | -1.164 | 0.954 | -2 to 4 | 0 |
-| sf_hot  | 0.088 | 0.477 | -1.261 | 1.041 | -2 to 3 | 0 |
-| fs_cold | 0.090 | 0.633 | -1.011 | 0.856 | -2 to 3 | 0 |
-
-Every sample kept its mismatch draw across the change from 27 C and 1.2 V to the corner, no trim ran to the end of its range, and the trim step seen at the latch lay between 0.35 and 0.65 nA. A sample took 12 to 17 reads. Over the 200 runs, 33 reads stopped with "timestep too small" and were repeated on a finer step (design notes, 3.12).
-
-The project adds rows of its own. The zero-difference race on the dummy pair (sa_read.t0_ns) lasted 729 ns at tt and 1292 ns at ss_cold in that run. sa_read now takes it at the worst of eight supply phases, where it is 968 ns at tt and 1603 ns at ss_cold, its worst corner, against 2000 ns. At the same phases the first cut's DONE rises 3.1 to 8.2 ns before DOUT has settled and DOUT crosses VDD/2 again in balanced races, so the rows sa_done_after_dout and sa_dout_crossings are open (signoff sim of sa_read, schematic, each corner, 2026-12-23; design notes, 1.4 and 4.1). The smallest trim step as the latch sees it (trim_transfer) is 0.465 nA at fs_cold (0.490 nA at its best corner), and no step is negative. The decoder selects every row with no wrong output, and its slowest word-line edge is 0.35 ns at ss_cold against 10 ns.
-
-The read energy at tt splits into 0.117 pJ of bias and 0.291 pJ of switching. By pin it is 0.319 pJ into VDD, 0.028 pJ into VPUF and 0.060 pJ into the IREF source.
+The read energy at tt splits into 0.118 pJ of bias and 0.357 pJ of switching. By pin it is 0.385 pJ into VDD, 0.030 pJ into VPUF and 0.060 pJ into the IREF source.
 
 ## 3 Verification
 
