@@ -1118,9 +1118,10 @@ trim_monotonic at every corner, its smallest step 0.468 nA at fs_cold
 sa_read and read_noise run without it and passed in that CI run.
 
 That CI run took 87.5 minutes on 8 cores and 617 CPU minutes, tests
-included; the specification's benches took 4810 s. column_read took about
-50 minutes a corner with every core busy, and the 200 sa_offset runs filled
-the other cores. The plan's 210 core-minutes and its aim of 30 minutes are
+included; the specification's benches took 4810 s. In the CI run of commit
+88f0aa2 column_read took 31 to 35 minutes a corner with every core busy,
+and power_up 6 minutes, while the 200 sa_offset runs filled the other
+cores. The plan's 210 core-minutes and its aim of 30 minutes are
 far off, and signoff/pending keeps ci_cpu_time open.
 
 Two other ways were tried and dropped:
