@@ -72,16 +72,6 @@ if {[catch {trim::session_open $deck [file join $rundir sa_offset.err] \
     spice::fail $session
 }
 
-# Operating point of each read
-# With the completion logic and the start-up path in, direct Newton fails on
-# most reads' operating points after the configuration's 500 iterations,
-# and dynamic gmin stepping then solves them in about 180. noopiter starts
-# gmin stepping at once, which saves the failed attempt: two samples at tt
-# took 98 s instead of 131 s (design notes, 7.3).
-if {[catch {trim::session_send $session {{option noopiter}}} message]} {
-    spice::fail $message
-}
-
 # ----------------------------------------------------------------------------
 # Reads
 # ----------------------------------------------------------------------------

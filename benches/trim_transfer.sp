@@ -13,11 +13,6 @@ trim_transfer: trim DAC transfer as the latch sees it
 .save v(clk) v(done) v(xsa.vl) v(xsa.vr)
 
 .control
-* Operating points start with gmin stepping. At ss_cold, code 4's operating
-* point failed in gmin and source stepping after direct Newton had failed,
-* and converged with noopiter (design notes, 7.3).
-option noopiter
-
 * Each code is read as VR - VL a quarter of t0 into the race and turned into
 * nA with a known test current at code 0. A toggle search at every code would
 * cost about a hundred full reads, and the race is still linear there.

@@ -1115,7 +1115,13 @@ that run's netlist, failed the same way, and converged in 302 iterations
 with noopiter. trim_transfer now sends noopiter too, and met
 trim_monotonic at every corner, its smallest step 0.468 nA at fs_cold
 (signoff sim of trim_transfer, schematic, each corner, 2026-12-23).
-sa_read and read_noise run without it and passed in that CI run.
+sa_read and read_noise ran without it and passed in that CI run.
+
+noopiter then moved from those two benches into the configuration's
+simulator options, so every bench's operating points start with gmin
+stepping, the segments' operating points among them. wl_decoder at tt ran
+with it and met its rows (signoff sim, schematic, 2026-12-23); the other
+benches met it first in the CI run of the commit that moved it.
 
 That CI run took 87.5 minutes on 8 cores and 617 CPU minutes, tests
 included; the specification's benches took 4810 s. In the CI run of commit
