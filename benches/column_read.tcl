@@ -107,6 +107,28 @@ end
 }]
 }
 
+# Every oxide of the column, broken or not, bounds the unbroken ones. A
+# failed let keeps the preset, so a missing gate node leaves no figure.
+proc oxide_lines {} {
+    set lines "\nlet oxides = vector(66) * 0 - 1e3\n"
+    set index 0
+    for {set cell 0} {$cell <= 32} {incr cell} {
+        set name [expr {$cell < 32 ? "xc$cell" : "xcd"}]
+        foreach line {bl blb} {
+            append lines "let oxides\[$index\] = vecmax(v(xcol.xpair.$name.g) - v(xcol.$line))\n"
+            incr index
+        }
+    }
+    append lines {if vecmin(oxides) lt -5
+  echo "oxide bias not measured: a gate node has no vector"
+else
+  let oxseg = vecmax(oxides)
+  echo "segment_oxide_max_v = $&oxseg"
+end
+}
+    return $lines
+}
+
 proc energy_lines {ts te} {
     global window idle
     set lines {
@@ -159,6 +181,7 @@ proc measure {index ts te} {
             append lines [weak_lines $read $cell $ts blb]
         }
     }
+    append lines [oxide_lines]
     append lines [energy_lines $ts $te]
     return $lines
 }
@@ -183,6 +206,7 @@ set weak {}
 set energy {total 0.0 vdd 0.0 puf 0.0 ref 0.0}
 set spanned 0
 set parts 0
+set oxideSegments 0
 lassign $window windowFrom windowTo
 foreach segment [dict get $result segments] {
     set figures [dict get $segment figures]
@@ -204,6 +228,11 @@ foreach segment [dict get $result segments] {
             dict set energy $part [expr {[dict get $energy $part] + $value}]
         } elseif {$name eq "idle_power_w"} {
             set idlePower $value
+        } elseif {$name eq "segment_oxide_max_v"} {
+            incr oxideSegments
+            if {![info exists oxideMax] || $value > $oxideMax} {
+                set oxideMax $value
+            }
         }
     }
 }
@@ -225,6 +254,15 @@ if {[dict exists $weak weak_bl_read_ns] && [dict exists $weak weak_blb_read_ns]}
         puts "weak_oxide_min_v = [expr {min([dict get $weak weak_bl_oxide_v],\
             [dict get $weak weak_blb_oxide_v])}]"
     }
+}
+
+# The bound on an unbroken oxide is the top of the supply square wave.
+set segmentCount [llength [dict get $result segments]]
+if {$oxideSegments == $segmentCount && $segmentCount > 0} {
+    puts "oxide_max_v = $oxideMax"
+    puts "oxide_headroom_v = [expr {$vdd + 0.03 - $oxideMax}]"
+} else {
+    puts "oxide bias not measured: [expr {$segmentCount - $oxideSegments}] segments have no figure"
 }
 
 if {$parts == $spanned && $spanned > 0 && [info exists idlePower]} {

@@ -38,13 +38,15 @@ rtb3   tb3s   t3     1k
 * ----------------------------------------------------------------------------
 * Dummy pair
 * ----------------------------------------------------------------------------
-* the dummy's word-line driver repeats the decoder's NAND2 driver, so WLBD
-* follows WLEN as in the column. Its select input sits on the supply through
-* a 0 V source, which a bench may alter to step the dummy out of a read.
+* the dummy's word-line driver repeats the decoder's NAND2 driver, with its
+* 4 um pull-up in series, so WLBD follows WLEN as in the column and rises
+* as slowly. Its select input sits on the supply through a 0 V source,
+* which a bench may alter to step the dummy out of a read.
 vdsel  dsels  vdd    0
 rdsel  dsels  dsel   1k
-xwdp1  wlbd   wlen   vdd    vdd  sg13_lv_pmos w=0.30u l=0.13u
-xwdp2  wlbd   dsel   vdd    vdd  sg13_lv_pmos w=0.30u l=0.13u
+xwdpl  wdp    0      vdd    vdd  sg13_lv_pmos w=0.15u l=4u
+xwdp1  wlbd   wlen   wdp    vdd  sg13_lv_pmos w=0.30u l=0.13u
+xwdp2  wlbd   dsel   wdp    vdd  sg13_lv_pmos w=0.30u l=0.13u
 xwdn1  wlbd   wlen   wdm    0    sg13_lv_nmos w=0.30u l=0.13u
 xwdn2  wdm    dsel   0      0    sg13_lv_nmos w=0.30u l=0.13u
 xwwd   wlbd   0      cparasitic c=5f

@@ -19,8 +19,9 @@ istepbl 0      bl     pulse(0 0 1.5u 1n 1n 10u 20u)
 * It adds one cell's oxides to the 27 fF of line load.
 vsel2  sel2s  0      0
 rsel2  sel2s  sel2   1k
-xw2p1  wlb2   wlen   vdd    vdd  sg13_lv_pmos w=0.30u l=0.13u
-xw2p2  wlb2   sel2   vdd    vdd  sg13_lv_pmos w=0.30u l=0.13u
+xw2pl  w2p    0      vdd    vdd  sg13_lv_pmos w=0.15u l=4u
+xw2p1  wlb2   wlen   w2p    vdd  sg13_lv_pmos w=0.30u l=0.13u
+xw2p2  wlb2   sel2   w2p    vdd  sg13_lv_pmos w=0.30u l=0.13u
 xw2n1  wlb2   wlen   w2m    0    sg13_lv_nmos w=0.30u l=0.13u
 xw2n2  w2m    sel2   0      0    sg13_lv_nmos w=0.30u l=0.13u
 xww2   wlb2   0      cparasitic c=5f
@@ -29,6 +30,7 @@ xcell2 vdd    0      wlb2   bl   blb  puf_bitcell
 nspb2  xcell2.g blb  puf_spot_model i600=0
 
 .save v(bl) v(blb) v(clk) v(done) v(dout) v(xsa.q) v(xsa.qb) v(wlbd) v(wlb2)
+.save v(xcell.g) v(xcell2.g)
 
 .control
 * ----------------------------------------------------------------------------
@@ -64,6 +66,8 @@ let weakcount    = 0
 let aftercount   = 0
 let crosscount   = 0
 let crossings    = 0
+let oxworst      = -10
+let oxmissing    = 0
 
 let pass = 0
 while pass lt 2
@@ -105,6 +109,31 @@ while pass lt 2
     else
       echo "bl_rest_v = $&vbl"
       echo "blb_rest_v = $&vblb"
+    end
+  end
+
+  * --------------------------------------------------------------------------
+  * Unbroken oxides
+  * --------------------------------------------------------------------------
+  * In the race neither cell has a spot. In the weak reads the dummy's spot
+  * is on BL and the second cell's on BLB.
+  * A failed let keeps the preset, so a missing gate node leaves no figure.
+  if pass eq 0
+    let oxides = vector(4) * 0 - 1e3
+    let oxides[0] = vecmax(v(xcell.g) - v(bl))
+    let oxides[1] = vecmax(v(xcell.g) - v(blb))
+    let oxides[2] = vecmax(v(xcell2.g) - v(bl))
+    let oxides[3] = vecmax(v(xcell2.g) - v(blb))
+  else
+    let oxides = vector(2) * 0 - 1e3
+    let oxides[0] = vecmax(v(xcell.g) - v(blb))
+    let oxides[1] = vecmax(v(xcell2.g) - v(bl))
+  end
+  if vecmin(oxides) lt -5
+    let oxmissing = 1
+  else
+    if vecmax(oxides) gt oxworst
+      let oxworst = vecmax(oxides)
     end
   end
 
@@ -293,6 +322,15 @@ if crosscount eq nall
   echo "dout_crossings = $&crossings"
 else
   echo "DOUT crossings not counted in every read"
+end
+
+* The bound on an unbroken oxide is the top of the supply square wave.
+if oxworst gt -5 and oxmissing eq 0
+  let headroom = vddc + 0.03 - oxworst
+  echo "intact_oxide_max_v = $&oxworst"
+  echo "oxide_headroom_v = $&headroom"
+else
+  echo "intact oxide bias not measured"
 end
 
 * ----------------------------------------------------------------------------

@@ -167,179 +167,219 @@ xhi7_pc      hi7_s2    a2_inv    VDD       VDD  sg13_lv_pmos w=0.15u l=0.35u
 * ----------------------------------------------------------------------------
 * Word-line drivers
 * ----------------------------------------------------------------------------
-* Minimum devices. About 6 fF of load gives edges well under 1 ns at
-* ss_cold, and a larger driver would only add switched capacitance.
+* Minimum devices. About 6 fF of load gives falling edges well under 1 ns
+* at ss_cold, and a larger driver would only add switched capacitance.
 * The enable line drives the NMOS next to the output.
+*
+* The pull-up runs through a 4 um PMOS held on, so a closing row rises in
+* about 6 ns at ff_hot and 9 ns at ss_cold. A fast rise left the selector's
+* channel charge on the cell's gate node, and an unbroken oxide then saw
+* up to 1.55 V at ff_hot until the node leaked away. The long device's
+* gate sits on VSS, so the predecoders see no extra load and the falling
+* edge is unchanged.
 
 xwl0_na      WLB0      lo0       wl0_s     VSS  sg13_lv_nmos w=0.15u l=0.13u
 xwl0_nb      wl0_s     hi0       VSS       VSS  sg13_lv_nmos w=0.15u l=0.13u
-xwl0_pa      WLB0      lo0       VDD       VDD  sg13_lv_pmos w=0.15u l=0.13u
-xwl0_pb      WLB0      hi0       VDD       VDD  sg13_lv_pmos w=0.15u l=0.13u
+xwl0_pl      wl0_p     VSS       VDD       VDD  sg13_lv_pmos w=0.15u l=4u
+xwl0_pa      WLB0      lo0       wl0_p     VDD  sg13_lv_pmos w=0.15u l=0.13u
+xwl0_pb      WLB0      hi0       wl0_p     VDD  sg13_lv_pmos w=0.15u l=0.13u
 
 xwl1_na      WLB1      lo1       wl1_s     VSS  sg13_lv_nmos w=0.15u l=0.13u
 xwl1_nb      wl1_s     hi0       VSS       VSS  sg13_lv_nmos w=0.15u l=0.13u
-xwl1_pa      WLB1      lo1       VDD       VDD  sg13_lv_pmos w=0.15u l=0.13u
-xwl1_pb      WLB1      hi0       VDD       VDD  sg13_lv_pmos w=0.15u l=0.13u
+xwl1_pl      wl1_p     VSS       VDD       VDD  sg13_lv_pmos w=0.15u l=4u
+xwl1_pa      WLB1      lo1       wl1_p     VDD  sg13_lv_pmos w=0.15u l=0.13u
+xwl1_pb      WLB1      hi0       wl1_p     VDD  sg13_lv_pmos w=0.15u l=0.13u
 
 xwl2_na      WLB2      lo2       wl2_s     VSS  sg13_lv_nmos w=0.15u l=0.13u
 xwl2_nb      wl2_s     hi0       VSS       VSS  sg13_lv_nmos w=0.15u l=0.13u
-xwl2_pa      WLB2      lo2       VDD       VDD  sg13_lv_pmos w=0.15u l=0.13u
-xwl2_pb      WLB2      hi0       VDD       VDD  sg13_lv_pmos w=0.15u l=0.13u
+xwl2_pl      wl2_p     VSS       VDD       VDD  sg13_lv_pmos w=0.15u l=4u
+xwl2_pa      WLB2      lo2       wl2_p     VDD  sg13_lv_pmos w=0.15u l=0.13u
+xwl2_pb      WLB2      hi0       wl2_p     VDD  sg13_lv_pmos w=0.15u l=0.13u
 
 xwl3_na      WLB3      lo3       wl3_s     VSS  sg13_lv_nmos w=0.15u l=0.13u
 xwl3_nb      wl3_s     hi0       VSS       VSS  sg13_lv_nmos w=0.15u l=0.13u
-xwl3_pa      WLB3      lo3       VDD       VDD  sg13_lv_pmos w=0.15u l=0.13u
-xwl3_pb      WLB3      hi0       VDD       VDD  sg13_lv_pmos w=0.15u l=0.13u
+xwl3_pl      wl3_p     VSS       VDD       VDD  sg13_lv_pmos w=0.15u l=4u
+xwl3_pa      WLB3      lo3       wl3_p     VDD  sg13_lv_pmos w=0.15u l=0.13u
+xwl3_pb      WLB3      hi0       wl3_p     VDD  sg13_lv_pmos w=0.15u l=0.13u
 
 xwl4_na      WLB4      lo0       wl4_s     VSS  sg13_lv_nmos w=0.15u l=0.13u
 xwl4_nb      wl4_s     hi1       VSS       VSS  sg13_lv_nmos w=0.15u l=0.13u
-xwl4_pa      WLB4      lo0       VDD       VDD  sg13_lv_pmos w=0.15u l=0.13u
-xwl4_pb      WLB4      hi1       VDD       VDD  sg13_lv_pmos w=0.15u l=0.13u
+xwl4_pl      wl4_p     VSS       VDD       VDD  sg13_lv_pmos w=0.15u l=4u
+xwl4_pa      WLB4      lo0       wl4_p     VDD  sg13_lv_pmos w=0.15u l=0.13u
+xwl4_pb      WLB4      hi1       wl4_p     VDD  sg13_lv_pmos w=0.15u l=0.13u
 
 xwl5_na      WLB5      lo1       wl5_s     VSS  sg13_lv_nmos w=0.15u l=0.13u
 xwl5_nb      wl5_s     hi1       VSS       VSS  sg13_lv_nmos w=0.15u l=0.13u
-xwl5_pa      WLB5      lo1       VDD       VDD  sg13_lv_pmos w=0.15u l=0.13u
-xwl5_pb      WLB5      hi1       VDD       VDD  sg13_lv_pmos w=0.15u l=0.13u
+xwl5_pl      wl5_p     VSS       VDD       VDD  sg13_lv_pmos w=0.15u l=4u
+xwl5_pa      WLB5      lo1       wl5_p     VDD  sg13_lv_pmos w=0.15u l=0.13u
+xwl5_pb      WLB5      hi1       wl5_p     VDD  sg13_lv_pmos w=0.15u l=0.13u
 
 xwl6_na      WLB6      lo2       wl6_s     VSS  sg13_lv_nmos w=0.15u l=0.13u
 xwl6_nb      wl6_s     hi1       VSS       VSS  sg13_lv_nmos w=0.15u l=0.13u
-xwl6_pa      WLB6      lo2       VDD       VDD  sg13_lv_pmos w=0.15u l=0.13u
-xwl6_pb      WLB6      hi1       VDD       VDD  sg13_lv_pmos w=0.15u l=0.13u
+xwl6_pl      wl6_p     VSS       VDD       VDD  sg13_lv_pmos w=0.15u l=4u
+xwl6_pa      WLB6      lo2       wl6_p     VDD  sg13_lv_pmos w=0.15u l=0.13u
+xwl6_pb      WLB6      hi1       wl6_p     VDD  sg13_lv_pmos w=0.15u l=0.13u
 
 xwl7_na      WLB7      lo3       wl7_s     VSS  sg13_lv_nmos w=0.15u l=0.13u
 xwl7_nb      wl7_s     hi1       VSS       VSS  sg13_lv_nmos w=0.15u l=0.13u
-xwl7_pa      WLB7      lo3       VDD       VDD  sg13_lv_pmos w=0.15u l=0.13u
-xwl7_pb      WLB7      hi1       VDD       VDD  sg13_lv_pmos w=0.15u l=0.13u
+xwl7_pl      wl7_p     VSS       VDD       VDD  sg13_lv_pmos w=0.15u l=4u
+xwl7_pa      WLB7      lo3       wl7_p     VDD  sg13_lv_pmos w=0.15u l=0.13u
+xwl7_pb      WLB7      hi1       wl7_p     VDD  sg13_lv_pmos w=0.15u l=0.13u
 
 xwl8_na      WLB8      lo0       wl8_s     VSS  sg13_lv_nmos w=0.15u l=0.13u
 xwl8_nb      wl8_s     hi2       VSS       VSS  sg13_lv_nmos w=0.15u l=0.13u
-xwl8_pa      WLB8      lo0       VDD       VDD  sg13_lv_pmos w=0.15u l=0.13u
-xwl8_pb      WLB8      hi2       VDD       VDD  sg13_lv_pmos w=0.15u l=0.13u
+xwl8_pl      wl8_p     VSS       VDD       VDD  sg13_lv_pmos w=0.15u l=4u
+xwl8_pa      WLB8      lo0       wl8_p     VDD  sg13_lv_pmos w=0.15u l=0.13u
+xwl8_pb      WLB8      hi2       wl8_p     VDD  sg13_lv_pmos w=0.15u l=0.13u
 
 xwl9_na      WLB9      lo1       wl9_s     VSS  sg13_lv_nmos w=0.15u l=0.13u
 xwl9_nb      wl9_s     hi2       VSS       VSS  sg13_lv_nmos w=0.15u l=0.13u
-xwl9_pa      WLB9      lo1       VDD       VDD  sg13_lv_pmos w=0.15u l=0.13u
-xwl9_pb      WLB9      hi2       VDD       VDD  sg13_lv_pmos w=0.15u l=0.13u
+xwl9_pl      wl9_p     VSS       VDD       VDD  sg13_lv_pmos w=0.15u l=4u
+xwl9_pa      WLB9      lo1       wl9_p     VDD  sg13_lv_pmos w=0.15u l=0.13u
+xwl9_pb      WLB9      hi2       wl9_p     VDD  sg13_lv_pmos w=0.15u l=0.13u
 
 xwl10_na     WLB10     lo2       wl10_s    VSS  sg13_lv_nmos w=0.15u l=0.13u
 xwl10_nb     wl10_s    hi2       VSS       VSS  sg13_lv_nmos w=0.15u l=0.13u
-xwl10_pa     WLB10     lo2       VDD       VDD  sg13_lv_pmos w=0.15u l=0.13u
-xwl10_pb     WLB10     hi2       VDD       VDD  sg13_lv_pmos w=0.15u l=0.13u
+xwl10_pl     wl10_p    VSS       VDD       VDD  sg13_lv_pmos w=0.15u l=4u
+xwl10_pa     WLB10     lo2       wl10_p    VDD  sg13_lv_pmos w=0.15u l=0.13u
+xwl10_pb     WLB10     hi2       wl10_p    VDD  sg13_lv_pmos w=0.15u l=0.13u
 
 xwl11_na     WLB11     lo3       wl11_s    VSS  sg13_lv_nmos w=0.15u l=0.13u
 xwl11_nb     wl11_s    hi2       VSS       VSS  sg13_lv_nmos w=0.15u l=0.13u
-xwl11_pa     WLB11     lo3       VDD       VDD  sg13_lv_pmos w=0.15u l=0.13u
-xwl11_pb     WLB11     hi2       VDD       VDD  sg13_lv_pmos w=0.15u l=0.13u
+xwl11_pl     wl11_p    VSS       VDD       VDD  sg13_lv_pmos w=0.15u l=4u
+xwl11_pa     WLB11     lo3       wl11_p    VDD  sg13_lv_pmos w=0.15u l=0.13u
+xwl11_pb     WLB11     hi2       wl11_p    VDD  sg13_lv_pmos w=0.15u l=0.13u
 
 xwl12_na     WLB12     lo0       wl12_s    VSS  sg13_lv_nmos w=0.15u l=0.13u
 xwl12_nb     wl12_s    hi3       VSS       VSS  sg13_lv_nmos w=0.15u l=0.13u
-xwl12_pa     WLB12     lo0       VDD       VDD  sg13_lv_pmos w=0.15u l=0.13u
-xwl12_pb     WLB12     hi3       VDD       VDD  sg13_lv_pmos w=0.15u l=0.13u
+xwl12_pl     wl12_p    VSS       VDD       VDD  sg13_lv_pmos w=0.15u l=4u
+xwl12_pa     WLB12     lo0       wl12_p    VDD  sg13_lv_pmos w=0.15u l=0.13u
+xwl12_pb     WLB12     hi3       wl12_p    VDD  sg13_lv_pmos w=0.15u l=0.13u
 
 xwl13_na     WLB13     lo1       wl13_s    VSS  sg13_lv_nmos w=0.15u l=0.13u
 xwl13_nb     wl13_s    hi3       VSS       VSS  sg13_lv_nmos w=0.15u l=0.13u
-xwl13_pa     WLB13     lo1       VDD       VDD  sg13_lv_pmos w=0.15u l=0.13u
-xwl13_pb     WLB13     hi3       VDD       VDD  sg13_lv_pmos w=0.15u l=0.13u
+xwl13_pl     wl13_p    VSS       VDD       VDD  sg13_lv_pmos w=0.15u l=4u
+xwl13_pa     WLB13     lo1       wl13_p    VDD  sg13_lv_pmos w=0.15u l=0.13u
+xwl13_pb     WLB13     hi3       wl13_p    VDD  sg13_lv_pmos w=0.15u l=0.13u
 
 xwl14_na     WLB14     lo2       wl14_s    VSS  sg13_lv_nmos w=0.15u l=0.13u
 xwl14_nb     wl14_s    hi3       VSS       VSS  sg13_lv_nmos w=0.15u l=0.13u
-xwl14_pa     WLB14     lo2       VDD       VDD  sg13_lv_pmos w=0.15u l=0.13u
-xwl14_pb     WLB14     hi3       VDD       VDD  sg13_lv_pmos w=0.15u l=0.13u
+xwl14_pl     wl14_p    VSS       VDD       VDD  sg13_lv_pmos w=0.15u l=4u
+xwl14_pa     WLB14     lo2       wl14_p    VDD  sg13_lv_pmos w=0.15u l=0.13u
+xwl14_pb     WLB14     hi3       wl14_p    VDD  sg13_lv_pmos w=0.15u l=0.13u
 
 xwl15_na     WLB15     lo3       wl15_s    VSS  sg13_lv_nmos w=0.15u l=0.13u
 xwl15_nb     wl15_s    hi3       VSS       VSS  sg13_lv_nmos w=0.15u l=0.13u
-xwl15_pa     WLB15     lo3       VDD       VDD  sg13_lv_pmos w=0.15u l=0.13u
-xwl15_pb     WLB15     hi3       VDD       VDD  sg13_lv_pmos w=0.15u l=0.13u
+xwl15_pl     wl15_p    VSS       VDD       VDD  sg13_lv_pmos w=0.15u l=4u
+xwl15_pa     WLB15     lo3       wl15_p    VDD  sg13_lv_pmos w=0.15u l=0.13u
+xwl15_pb     WLB15     hi3       wl15_p    VDD  sg13_lv_pmos w=0.15u l=0.13u
 
 xwl16_na     WLB16     lo0       wl16_s    VSS  sg13_lv_nmos w=0.15u l=0.13u
 xwl16_nb     wl16_s    hi4       VSS       VSS  sg13_lv_nmos w=0.15u l=0.13u
-xwl16_pa     WLB16     lo0       VDD       VDD  sg13_lv_pmos w=0.15u l=0.13u
-xwl16_pb     WLB16     hi4       VDD       VDD  sg13_lv_pmos w=0.15u l=0.13u
+xwl16_pl     wl16_p    VSS       VDD       VDD  sg13_lv_pmos w=0.15u l=4u
+xwl16_pa     WLB16     lo0       wl16_p    VDD  sg13_lv_pmos w=0.15u l=0.13u
+xwl16_pb     WLB16     hi4       wl16_p    VDD  sg13_lv_pmos w=0.15u l=0.13u
 
 xwl17_na     WLB17     lo1       wl17_s    VSS  sg13_lv_nmos w=0.15u l=0.13u
 xwl17_nb     wl17_s    hi4       VSS       VSS  sg13_lv_nmos w=0.15u l=0.13u
-xwl17_pa     WLB17     lo1       VDD       VDD  sg13_lv_pmos w=0.15u l=0.13u
-xwl17_pb     WLB17     hi4       VDD       VDD  sg13_lv_pmos w=0.15u l=0.13u
+xwl17_pl     wl17_p    VSS       VDD       VDD  sg13_lv_pmos w=0.15u l=4u
+xwl17_pa     WLB17     lo1       wl17_p    VDD  sg13_lv_pmos w=0.15u l=0.13u
+xwl17_pb     WLB17     hi4       wl17_p    VDD  sg13_lv_pmos w=0.15u l=0.13u
 
 xwl18_na     WLB18     lo2       wl18_s    VSS  sg13_lv_nmos w=0.15u l=0.13u
 xwl18_nb     wl18_s    hi4       VSS       VSS  sg13_lv_nmos w=0.15u l=0.13u
-xwl18_pa     WLB18     lo2       VDD       VDD  sg13_lv_pmos w=0.15u l=0.13u
-xwl18_pb     WLB18     hi4       VDD       VDD  sg13_lv_pmos w=0.15u l=0.13u
+xwl18_pl     wl18_p    VSS       VDD       VDD  sg13_lv_pmos w=0.15u l=4u
+xwl18_pa     WLB18     lo2       wl18_p    VDD  sg13_lv_pmos w=0.15u l=0.13u
+xwl18_pb     WLB18     hi4       wl18_p    VDD  sg13_lv_pmos w=0.15u l=0.13u
 
 xwl19_na     WLB19     lo3       wl19_s    VSS  sg13_lv_nmos w=0.15u l=0.13u
 xwl19_nb     wl19_s    hi4       VSS       VSS  sg13_lv_nmos w=0.15u l=0.13u
-xwl19_pa     WLB19     lo3       VDD       VDD  sg13_lv_pmos w=0.15u l=0.13u
-xwl19_pb     WLB19     hi4       VDD       VDD  sg13_lv_pmos w=0.15u l=0.13u
+xwl19_pl     wl19_p    VSS       VDD       VDD  sg13_lv_pmos w=0.15u l=4u
+xwl19_pa     WLB19     lo3       wl19_p    VDD  sg13_lv_pmos w=0.15u l=0.13u
+xwl19_pb     WLB19     hi4       wl19_p    VDD  sg13_lv_pmos w=0.15u l=0.13u
 
 xwl20_na     WLB20     lo0       wl20_s    VSS  sg13_lv_nmos w=0.15u l=0.13u
 xwl20_nb     wl20_s    hi5       VSS       VSS  sg13_lv_nmos w=0.15u l=0.13u
-xwl20_pa     WLB20     lo0       VDD       VDD  sg13_lv_pmos w=0.15u l=0.13u
-xwl20_pb     WLB20     hi5       VDD       VDD  sg13_lv_pmos w=0.15u l=0.13u
+xwl20_pl     wl20_p    VSS       VDD       VDD  sg13_lv_pmos w=0.15u l=4u
+xwl20_pa     WLB20     lo0       wl20_p    VDD  sg13_lv_pmos w=0.15u l=0.13u
+xwl20_pb     WLB20     hi5       wl20_p    VDD  sg13_lv_pmos w=0.15u l=0.13u
 
 xwl21_na     WLB21     lo1       wl21_s    VSS  sg13_lv_nmos w=0.15u l=0.13u
 xwl21_nb     wl21_s    hi5       VSS       VSS  sg13_lv_nmos w=0.15u l=0.13u
-xwl21_pa     WLB21     lo1       VDD       VDD  sg13_lv_pmos w=0.15u l=0.13u
-xwl21_pb     WLB21     hi5       VDD       VDD  sg13_lv_pmos w=0.15u l=0.13u
+xwl21_pl     wl21_p    VSS       VDD       VDD  sg13_lv_pmos w=0.15u l=4u
+xwl21_pa     WLB21     lo1       wl21_p    VDD  sg13_lv_pmos w=0.15u l=0.13u
+xwl21_pb     WLB21     hi5       wl21_p    VDD  sg13_lv_pmos w=0.15u l=0.13u
 
 xwl22_na     WLB22     lo2       wl22_s    VSS  sg13_lv_nmos w=0.15u l=0.13u
 xwl22_nb     wl22_s    hi5       VSS       VSS  sg13_lv_nmos w=0.15u l=0.13u
-xwl22_pa     WLB22     lo2       VDD       VDD  sg13_lv_pmos w=0.15u l=0.13u
-xwl22_pb     WLB22     hi5       VDD       VDD  sg13_lv_pmos w=0.15u l=0.13u
+xwl22_pl     wl22_p    VSS       VDD       VDD  sg13_lv_pmos w=0.15u l=4u
+xwl22_pa     WLB22     lo2       wl22_p    VDD  sg13_lv_pmos w=0.15u l=0.13u
+xwl22_pb     WLB22     hi5       wl22_p    VDD  sg13_lv_pmos w=0.15u l=0.13u
 
 xwl23_na     WLB23     lo3       wl23_s    VSS  sg13_lv_nmos w=0.15u l=0.13u
 xwl23_nb     wl23_s    hi5       VSS       VSS  sg13_lv_nmos w=0.15u l=0.13u
-xwl23_pa     WLB23     lo3       VDD       VDD  sg13_lv_pmos w=0.15u l=0.13u
-xwl23_pb     WLB23     hi5       VDD       VDD  sg13_lv_pmos w=0.15u l=0.13u
+xwl23_pl     wl23_p    VSS       VDD       VDD  sg13_lv_pmos w=0.15u l=4u
+xwl23_pa     WLB23     lo3       wl23_p    VDD  sg13_lv_pmos w=0.15u l=0.13u
+xwl23_pb     WLB23     hi5       wl23_p    VDD  sg13_lv_pmos w=0.15u l=0.13u
 
 xwl24_na     WLB24     lo0       wl24_s    VSS  sg13_lv_nmos w=0.15u l=0.13u
 xwl24_nb     wl24_s    hi6       VSS       VSS  sg13_lv_nmos w=0.15u l=0.13u
-xwl24_pa     WLB24     lo0       VDD       VDD  sg13_lv_pmos w=0.15u l=0.13u
-xwl24_pb     WLB24     hi6       VDD       VDD  sg13_lv_pmos w=0.15u l=0.13u
+xwl24_pl     wl24_p    VSS       VDD       VDD  sg13_lv_pmos w=0.15u l=4u
+xwl24_pa     WLB24     lo0       wl24_p    VDD  sg13_lv_pmos w=0.15u l=0.13u
+xwl24_pb     WLB24     hi6       wl24_p    VDD  sg13_lv_pmos w=0.15u l=0.13u
 
 xwl25_na     WLB25     lo1       wl25_s    VSS  sg13_lv_nmos w=0.15u l=0.13u
 xwl25_nb     wl25_s    hi6       VSS       VSS  sg13_lv_nmos w=0.15u l=0.13u
-xwl25_pa     WLB25     lo1       VDD       VDD  sg13_lv_pmos w=0.15u l=0.13u
-xwl25_pb     WLB25     hi6       VDD       VDD  sg13_lv_pmos w=0.15u l=0.13u
+xwl25_pl     wl25_p    VSS       VDD       VDD  sg13_lv_pmos w=0.15u l=4u
+xwl25_pa     WLB25     lo1       wl25_p    VDD  sg13_lv_pmos w=0.15u l=0.13u
+xwl25_pb     WLB25     hi6       wl25_p    VDD  sg13_lv_pmos w=0.15u l=0.13u
 
 xwl26_na     WLB26     lo2       wl26_s    VSS  sg13_lv_nmos w=0.15u l=0.13u
 xwl26_nb     wl26_s    hi6       VSS       VSS  sg13_lv_nmos w=0.15u l=0.13u
-xwl26_pa     WLB26     lo2       VDD       VDD  sg13_lv_pmos w=0.15u l=0.13u
-xwl26_pb     WLB26     hi6       VDD       VDD  sg13_lv_pmos w=0.15u l=0.13u
+xwl26_pl     wl26_p    VSS       VDD       VDD  sg13_lv_pmos w=0.15u l=4u
+xwl26_pa     WLB26     lo2       wl26_p    VDD  sg13_lv_pmos w=0.15u l=0.13u
+xwl26_pb     WLB26     hi6       wl26_p    VDD  sg13_lv_pmos w=0.15u l=0.13u
 
 xwl27_na     WLB27     lo3       wl27_s    VSS  sg13_lv_nmos w=0.15u l=0.13u
 xwl27_nb     wl27_s    hi6       VSS       VSS  sg13_lv_nmos w=0.15u l=0.13u
-xwl27_pa     WLB27     lo3       VDD       VDD  sg13_lv_pmos w=0.15u l=0.13u
-xwl27_pb     WLB27     hi6       VDD       VDD  sg13_lv_pmos w=0.15u l=0.13u
+xwl27_pl     wl27_p    VSS       VDD       VDD  sg13_lv_pmos w=0.15u l=4u
+xwl27_pa     WLB27     lo3       wl27_p    VDD  sg13_lv_pmos w=0.15u l=0.13u
+xwl27_pb     WLB27     hi6       wl27_p    VDD  sg13_lv_pmos w=0.15u l=0.13u
 
 xwl28_na     WLB28     lo0       wl28_s    VSS  sg13_lv_nmos w=0.15u l=0.13u
 xwl28_nb     wl28_s    hi7       VSS       VSS  sg13_lv_nmos w=0.15u l=0.13u
-xwl28_pa     WLB28     lo0       VDD       VDD  sg13_lv_pmos w=0.15u l=0.13u
-xwl28_pb     WLB28     hi7       VDD       VDD  sg13_lv_pmos w=0.15u l=0.13u
+xwl28_pl     wl28_p    VSS       VDD       VDD  sg13_lv_pmos w=0.15u l=4u
+xwl28_pa     WLB28     lo0       wl28_p    VDD  sg13_lv_pmos w=0.15u l=0.13u
+xwl28_pb     WLB28     hi7       wl28_p    VDD  sg13_lv_pmos w=0.15u l=0.13u
 
 xwl29_na     WLB29     lo1       wl29_s    VSS  sg13_lv_nmos w=0.15u l=0.13u
 xwl29_nb     wl29_s    hi7       VSS       VSS  sg13_lv_nmos w=0.15u l=0.13u
-xwl29_pa     WLB29     lo1       VDD       VDD  sg13_lv_pmos w=0.15u l=0.13u
-xwl29_pb     WLB29     hi7       VDD       VDD  sg13_lv_pmos w=0.15u l=0.13u
+xwl29_pl     wl29_p    VSS       VDD       VDD  sg13_lv_pmos w=0.15u l=4u
+xwl29_pa     WLB29     lo1       wl29_p    VDD  sg13_lv_pmos w=0.15u l=0.13u
+xwl29_pb     WLB29     hi7       wl29_p    VDD  sg13_lv_pmos w=0.15u l=0.13u
 
 xwl30_na     WLB30     lo2       wl30_s    VSS  sg13_lv_nmos w=0.15u l=0.13u
 xwl30_nb     wl30_s    hi7       VSS       VSS  sg13_lv_nmos w=0.15u l=0.13u
-xwl30_pa     WLB30     lo2       VDD       VDD  sg13_lv_pmos w=0.15u l=0.13u
-xwl30_pb     WLB30     hi7       VDD       VDD  sg13_lv_pmos w=0.15u l=0.13u
+xwl30_pl     wl30_p    VSS       VDD       VDD  sg13_lv_pmos w=0.15u l=4u
+xwl30_pa     WLB30     lo2       wl30_p    VDD  sg13_lv_pmos w=0.15u l=0.13u
+xwl30_pb     WLB30     hi7       wl30_p    VDD  sg13_lv_pmos w=0.15u l=0.13u
 
 xwl31_na     WLB31     lo3       wl31_s    VSS  sg13_lv_nmos w=0.15u l=0.13u
 xwl31_nb     wl31_s    hi7       VSS       VSS  sg13_lv_nmos w=0.15u l=0.13u
-xwl31_pa     WLB31     lo3       VDD       VDD  sg13_lv_pmos w=0.15u l=0.13u
-xwl31_pb     WLB31     hi7       VDD       VDD  sg13_lv_pmos w=0.15u l=0.13u
+xwl31_pl     wl31_p    VSS       VDD       VDD  sg13_lv_pmos w=0.15u l=4u
+xwl31_pa     WLB31     lo3       wl31_p    VDD  sg13_lv_pmos w=0.15u l=0.13u
+xwl31_pb     WLB31     hi7       wl31_p    VDD  sg13_lv_pmos w=0.15u l=0.13u
 
 * ----------------------------------------------------------------------------
 * Dummy driver
 * ----------------------------------------------------------------------------
-* Same size as a word-line driver, so the dummy line sees the same edge. WLEN
+* Same size as a word-line driver, so the dummy line sees the same edges. WLEN
 * drives the NMOS next to the output.
 
 xwld_na      WLBD      wlen_buf  wld_s     VSS  sg13_lv_nmos w=0.15u l=0.13u
 xwld_nb      wld_s     dsel_buf  VSS       VSS  sg13_lv_nmos w=0.15u l=0.13u
-xwld_pa      WLBD      dsel_buf  VDD       VDD  sg13_lv_pmos w=0.15u l=0.13u
-xwld_pb      WLBD      wlen_buf  VDD       VDD  sg13_lv_pmos w=0.15u l=0.13u
+xwld_pl      wld_p     VSS       VDD       VDD  sg13_lv_pmos w=0.15u l=4u
+xwld_pa      WLBD      dsel_buf  wld_p     VDD  sg13_lv_pmos w=0.15u l=0.13u
+xwld_pb      WLBD      wlen_buf  wld_p     VDD  sg13_lv_pmos w=0.15u l=0.13u
 
 .ends puf_wl_decoder

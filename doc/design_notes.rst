@@ -1117,12 +1117,6 @@ trim_monotonic at every corner, its smallest step 0.468 nA at fs_cold
 (signoff sim of trim_transfer, schematic, each corner, 2026-12-23).
 sa_read and read_noise ran without it and passed in that CI run.
 
-noopiter then moved from those two benches into the configuration's
-simulator options, so every bench's operating points start with gmin
-stepping, the segments' operating points among them. wl_decoder at tt ran
-with it and met its rows (signoff sim, schematic, 2026-12-23); the other
-benches met it first in the CI run of the commit that moved it.
-
 That CI run took 87.5 minutes on 8 cores and 617 CPU minutes, tests
 included; the specification's benches took 4810 s. In the CI run of commit
 88f0aa2 column_read took 31 to 35 minutes a corner with every core busy,
@@ -1140,3 +1134,94 @@ Two other ways were tried and dropped:
   samples at tt the reads stopped with "timestep too small" 2 to 12 times
   a sample, and one sample kept another trim code. Integration stays first
   order.
+
+noopiter then moved from those two benches into the configuration's
+simulator options, so every bench's operating points start with gmin
+stepping, the segments' operating points among them. wl_decoder at tt ran
+with it and met its rows (signoff sim, schematic, 2026-12-23); the other
+benches met it first in the CI run of the commit that moved it.
+
+8 Word line
+===========
+
+8.1 Kick on an unbroken oxide
+-----------------------------
+
+When a row closes, its WLB rises and the selector's channel charge and
+overlap kick the cell's gate node above VPUF. A broken cell's spot returns
+the node to its line within picoseconds, but the dummy and every unbroken
+oxide hold the kick for hundreds of nanoseconds. With the decoder's
+minimum drivers the word line rose in 0.178 ns at tt (wl_decoder), and on
+the short
+bench's dummy cell at ff_hot an unbroken oxide saw 1.5499 V against the
+1.35 V top of the supply square wave, a headroom of -0.200 V (signoff sim of
+sa_read at ff_hot with the first cut's word-line drivers, schematic,
+2026-12-23). That is a read disturb on every unbroken gate at every read.
+
+A scratch run of one driver into a cell with both lines held at 0.1 V and
+VPUF flat at the top of the square wave showed that about 190 mV of the
+kick is channel charge, which a slower rise lets flow back to VPUF while
+the selector turns off. The rest is overlap and stays. A series PMOS held
+on (gate at VSS) in each driver's pull-up limits the rise:
+
+.. list-table:: Table 12. Scratch run of one word-line driver, series PMOS W 0.15 um
+   :header-rows: 1
+
+   * - Series PMOS L (um)
+     - Rise at ff_hot (ns)
+     - Oxide at ff_hot (V)
+     - Rise at ss_cold (ns)
+   * - none
+     - 0.14
+     - 1.479
+     - 
+   * - 1
+     - 1.40
+     - 1.341
+     - 2.31
+   * - 2
+     - 2.77
+     - 1.315
+     - 4.31
+   * - 4
+     - 5.62
+     - 1.295
+     - 8.55
+   * - 8
+     - 11.78
+     - 1.294
+     - 16.96
+
+The lines rest at 0.061 V at ff_hot, not 0.1 V, so the oxide sees about
+40 mV more in the column than in this run. L 4 um keeps about 15 mV of
+headroom at ff_hot, and ss_cold's rise stays under the 10 ns of
+decoder_rise. The falling edge, which starts the read, is unchanged, and
+the series device's gate on VSS adds no load to the predecoders. The short
+bench's two word-line drivers carry the same device.
+
+With the series PMOS, wl_decoder gave a rise of 5.909 ns at ff_hot and
+9.251 ns at ss_cold, the fall unchanged at 0.165 and 0.345 ns (signoff sim
+of wl_decoder, schematic, 2026-12-23). sa_read gave the figures of Table
+13; the weak read times and their worst phases did not move.
+
+.. list-table:: Table 13. sa_read with the series pull-up (signoff sim, schematic, 2026-12-23)
+   :header-rows: 1
+
+   * - Corner
+     - Worst unbroken oxide (V)
+     - oxide_headroom_v (V)
+     - Weak read BL / BLB (ns)
+   * - tt
+     - 1.1486
+     - 0.0814
+     - 203.14 / 205.24
+   * - ff_hot
+     - 1.335
+     - 0.0150
+     - 89.706 / 89.292
+
+sa_read and column_read print oxide_headroom_v, the corner's vdd plus 30
+mV less the largest bias on an unbroken oxide over the run, and the rows
+sa_oxide_headroom and oxide_headroom hold it at or above zero. column_read
+takes every oxide of the column, broken or not, so its figure bounds the
+unbroken ones from above.

@@ -182,9 +182,15 @@ Table 1 lists the findings in the order in which they were raised.
      - moderate
      - The word line's rising edge kicks the read cell's gate node above
        VPUF, so an intact oxide sees up to 1.55 V at ff_hot.
-     - Open. The word-line drivers' rising edge is to be shaped.
-     - Open. oxide_headroom_v in column_read and sa_read is not built yet,
-       and signoff/pending lists it.
+     - Each word-line driver's pull-up, and the short bench's dummy
+       driver, runs through a series PMOS of L 4 um held on, so a closing
+       row rises in about 6 ns at ff_hot and 9 ns at ss_cold (design notes,
+       8.1).
+     - column_read and sa_read print oxide_headroom_v at every corner, held
+       at or above zero by the project's rows oxide_headroom and
+       sa_oxide_headroom; wl_decoder's decoder_rise holds the slower rise
+       under 10 ns. The first cut's drivers gave -0.200 V on sa_read at
+       ff_hot.
    * - DR21
      - minor
      - The line just read is 0.18 to 0.20 nA from rest at the next read.
@@ -275,7 +281,8 @@ Table 1 lists the findings in the order in which they were raised.
        different supply.
      - oxide_headroom_v, the corner's vdd plus 30 mV less the largest bias,
        held at or above zero.
-     - Open with DR20.
+     - The rows oxide_headroom and sa_oxide_headroom, with a minimum of
+       zero, at every corner.
    * - DR35
      - serious
      - The column transient stopped with "timestep too small" after nearly

@@ -39,8 +39,10 @@ test column-read-known-1 {bits, weak reads and energy of the stand-in} -body {
         [near [dict get $figures energy_vpuf_pj] 0.150 0.002] \
         [near [dict get $figures energy_iref_pj] 0.060 0.001] \
         [near [dict get $figures energy_bias_pj] 0.510 0.005] \
-        [near [dict get $figures energy_dynamic_pj] 0.528 0.01]
-} -result {0 2 1 36 0 1 1 1 1 1 1 1 1 1 1}
+        [near [dict get $figures energy_dynamic_pj] 0.528 0.01] \
+        [near [dict get $figures oxide_max_v] 0.7 0.001] \
+        [near [dict get $figures oxide_headroom_v] 0.53 0.001]
+} -result {0 2 1 36 0 1 1 1 1 1 1 1 1 1 1 1 1}
 
 test column-read-known-2 {the worst weak read is found in the other order} -body {
     set settings {dly_bl 700n dly_blb 400n vox_bl 0.55 vox_blb 0.7}
@@ -49,8 +51,34 @@ test column-read-known-2 {the worst weak read is found in the other order} -body
         [near [dict get $figures weak_read_time_bl_ns] 700 3] \
         [near [dict get $figures weak_read_time_blb_ns] 400 3] \
         [near [dict get $figures weak_read_time_ns] 700 3] \
-        [near [dict get $figures weak_oxide_min_v] 0.55 0.005]
-} -result {0 1 1 1 1}
+        [near [dict get $figures weak_oxide_min_v] 0.55 0.005] \
+        [near [dict get $figures oxide_max_v] 0.75 0.001]
+} -result {0 1 1 1 1 1}
+
+# The dummy's gate at 1.5 V puts its oxide on BL 1.3 V over the line, 0.07 V
+# past the top of the square wave.
+test column-read-dummy-oxide {an overdriven dummy oxide gives negative headroom} -body {
+    lassign [standin_run dummy {vdummy 1.5}] code figures
+    list $code \
+        [near [dict get $figures oxide_max_v] 1.3 0.001] \
+        [near [dict get $figures oxide_headroom_v] -0.07 0.001]
+} -result {0 1 1}
+
+test column-read-no-dummy {a missing dummy gate node gives no oxide figures} -body {
+    set dir [deck_folder nodummy]
+    set standin [standin_copy $dir tests/cases/column_standin.sp {}]
+    set channel [open $standin]
+    set text [read $channel]
+    close $channel
+    regsub -line {^xcd .*$} $text {} text
+    set channel [open $standin w]
+    puts $channel $text
+    close $channel
+    lassign [run_command column_read $dir [dict create WISBIT_COLUMN $standin \
+        WISBIT_PATTERN tests/cases/pattern_default.sp]] code figures output
+    list [dict exists $figures oxide_max_v] [dict exists $figures oxide_headroom_v] \
+        [regexp {oxide bias not measured} $output]
+} -result {0 0 1}
 
 # ----------------------------------------------------------------------------
 # Missing events and inputs

@@ -66,6 +66,25 @@ test sa-read-known-2 {a line twice as slow and a longer race} -body {
         [near [dict get $figures line_tau_ns] 1000 30]
 } -result {0 1 1}
 
+# A selected stand-in cell keeps its gate 0.9 V over the higher line, and
+# its spot's 37 nA splits the lines by 0.17 V over a 306 ns weak read, so
+# the worst oxide is 1.07 V and comes from the weak reads. With every gate
+# held at 1.5 V the worst is 1.46 V over the resting lines of the race, 0.23
+# V past the top of the square wave.
+test sa-read-oxide-weak {the worst unbroken oxide is in a weak read} -body {
+    lassign [run_deck [standin_deck sa_oxide_weak {}]] code figures
+    list $code \
+        [near [dict get $figures intact_oxide_max_v] 1.07 0.01] \
+        [near [dict get $figures oxide_headroom_v] 0.16 0.01]
+} -result {0 1 1}
+
+test sa-read-oxide-race {the worst unbroken oxide is in the race} -body {
+    lassign [run_deck [standin_deck sa_oxide_race {gate_hold 1.5}]] code figures
+    list $code \
+        [near [dict get $figures intact_oxide_max_v] 1.46 0.01] \
+        [near [dict get $figures oxide_headroom_v] -0.23 0.01]
+} -result {0 1 1}
+
 test sa-read-done-later {DONE 2.2 ns after the decision} -body {
     lassign [run_deck [standin_deck sa_done_late {done_delay 2.2n}]] code figures
     list $code [near [dict get $figures done_after_dout_ns] 1.99 0.03]

@@ -9,12 +9,14 @@
 * Stand-in settings
 * ----------------------------------------------------------------------------
 * dly_bl and dly_blb delay the decision of cells 1 and 17 after the word line
-* opens. vox_bl and vox_blb are their oxide biases. Cell flipped reads the
-* wrong value, and cell nodone never raises DONE.
+* opens. vox_bl and vox_blb are their oxide biases, and vdummy is the
+* dummy cell's gate node. Cell flipped reads the wrong value, and cell
+* nodone never raises DONE.
 .param dly_bl=400n dly_blb=700n
 .param dly_other=150n
 .param vox_bl=0.7 vox_blb=0.55
 .param vbl=0.2 vblb=0.25
+.param vdummy=0.2
 .param flipped=5 nodone=9
 .param idd_rest=100n idd_sense=200n ipuf=50n
 
@@ -135,4 +137,5 @@ xc28   VSS    standin_cell
 xc29   VSS    standin_cell
 xc30   VSS    standin_cell
 xc31   VSS    standin_cell
+xcd    VSS    standin_cell vgate={vdummy}
 .ends standin_pair

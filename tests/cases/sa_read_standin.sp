@@ -17,18 +17,20 @@
 * decision after dout_delay and DONE after done_delay, or after 0.415 times
 * done_delay in the slow window when fast_done is set. dout_pulse adds a
 * pulse on DOUT after each decision, and dout_stuck holds DOUT low.
+* gate_hold, when above zero, holds every cell's gate node there.
 .param line_cap=23f
 .param race_time=800n weak_time=300n
 .param race_never=0
 .param slow_from=0 slow_to=0 slow_scale=1.25
 .param dout_delay=0.2n done_delay=1.2n
 .param dout_pulse=0 dout_stuck=0 fast_done=0
+.param gate_hold=0
 
 * A selected cell holds its gate 0.9 V above the higher line, so a 5 nA spot
 * carries about 37 nA and moves its line by 5 mV within 10 ns. An unselected
 * cell holds it at the lower line, where a spot carries nothing.
 .subckt puf_bitcell VPUF VSS WLB BL BLB
-bg     g      VSS    v = v(WLB) < 0.5 * v(VPUF) ? 0.9 + max(v(BL), v(BLB)) : min(v(BL), v(BLB))
+bg     g      VSS    v = gate_hold > 0 ? gate_hold : v(WLB) < 0.5 * v(VPUF) ? 0.9 + max(v(BL), v(BLB)) : min(v(BL), v(BLB))
 .ends puf_bitcell
 
 .subckt puf_bl_precharge VDD VSS VBP BL BLB
