@@ -6,6 +6,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib trim.tcl]
 source [file join $root benches spice_run.tcl]
+source [file join $root benches spice_session.tcl]
 set spice::bench sa_offset
 
 # ----------------------------------------------------------------------------
@@ -67,7 +68,7 @@ puts $channel ".end"
 close $channel
 
 cd $rundir
-if {[catch {trim::session_open $deck [file join $rundir sa_offset.err] \
+if {[catch {session::start $deck [file join $rundir sa_offset.err] \
         [file join $rundir sa_offset.out] $rundir} session]} {
     spice::fail $session
 }
@@ -107,7 +108,7 @@ proc sense {temp vdd code itest {spotBl 0} {spotBlb 0} {cached 1}} {
     set setting [dict create temp $temp vdd $vdd tfall $tfall \
         alters [alters $vdd $code $itest $spotBl $spotBlb] \
         saves {v(bl) v(blb)} probe {v(bl)[0] - v(blb)[0]}]
-    set result [trim::read_sense $session $setting]
+    set result [session::read_sense $session $setting]
     dict set cache $key $result
     return $result
 }
@@ -221,9 +222,9 @@ if {[info exists restFirst]} {
 # Figures
 # ----------------------------------------------------------------------------
 
-dict set figures reads   [trim::session_reads $session]
-dict set figures retries [trim::session_retries $session]
-trim::session_close $session
+dict set figures reads   [session::reads $session]
+dict set figures retries [session::retries $session]
+session::quit $session
 
 dict for {name value} $figures {
     puts "$name = $value"
