@@ -67,6 +67,14 @@ while pass lt 8
   alter @vclk[pulse] = [ 0 0 0 0.5n 0.5n 2.2u 10u ]
   op
   set opplot = $curplot
+  * An if on a missing vector only warns and skips its block, so the
+  * vector is looked up by a let first, which leaves the flag at 0.
+  let en_found = 0
+  let en_found = length(v(xsa.en))
+  if en_found eq 0
+    echo "error: no vector v(xsa.en) at the race-state operating point"
+    quit 1
+  end
   if v(xsa.en) ge vhalf
     echo "error: the race state has tripped the detector"
     quit 1

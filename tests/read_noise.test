@@ -249,4 +249,15 @@ test read-noise-no-detector {a stand-in without xsa.en fails} -body {
         [dict exists $figures margin_sigma]
 } -result {1 1 0 0}
 
+# ngspice only warns when a condition names a missing vector, and skips the
+# block, so the race-state check must stop the run on its own.
+test read-noise-no-detector-op {the race-state check fails without xsa.en} -body {
+    set renames {"ben    en " "ben    trip " "v(en)" "v(trip)"}
+    lassign [run_deck [noise_deck no_detector_op {} $renames]] code figures output
+    list [expr {$code != 0}] \
+        [regexp {error: no vector v\(xsa\.en\) at the race-state operating point} $output] \
+        [regexp {error: the race did not end} $output] \
+        [dict exists $figures weak_cell_na]
+} -result {1 1 0 0}
+
 cleanupTests
