@@ -471,6 +471,14 @@ with a line saying which, so their rows fail for want of a value while
 bits_wrong still counts. Those lines do not start with "error", which signoff
 reads as an ngspice error that voids the whole run.
 
+In ngspice an `if` on a missing vector only warns and skips its block, and
+a failed `let` keeps the old value. read_noise's check that the race state
+has not tripped the detector was skipped that way when v(xsa.en) was
+missing. It now presets a flag, sets it from the vector's length and stops
+with an error when the flag is still clear, and a stand-in test without the
+node shows the stop. The oxide figures of sa_read and column_read preset
+their values below any real bias for the same reason.
+
 3.11 A reset for every trim read
 --------------------------------
 
@@ -712,6 +720,19 @@ to about 2 %, which leaves the tt energy of section 7 well inside its
 limit. At the first boundary VBP was still slewing under the start-up
 path, which is where the 0.2 mV arises, as the kit's own scratch run of a
 segmented start-up showed at its first read.
+
+3.21 Trim procedure and its simulator session
+--------------------------------------------
+
+lib/trim.tcl held both the production trim procedure and the bench's pipe
+to ngspice, so the file that a tester would run carried simulator code.
+The procedure (code search, bisection, code bits) stays in lib/trim.tcl and
+reads the amplifier through a command that returns 1, 0 or undecided. The
+session, the read with its timestep retries and the ngspice output parsers
+moved to benches/spice_session.tcl, which sa_offset sources. Four samples of
+sa_offset at tt gave byte-identical run folders before and after the split
+(signoff sim, schematic, 2026-12-23): the same codes, figures, read counts
+and ngspice transcripts.
 
 4 Race and line time constants
 ==============================

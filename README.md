@@ -59,7 +59,7 @@ signoff runs column_read, power_up, sa_read, trim_transfer, read_noise and wl_de
 
 column_read, weak_read and power_up run their transients in segments of one read (benches/segments.tcl), because the kit's compiled MOS model can return a NaN at a Newton iterate during a latch snap and so end a long transient at a point that depends on its time grid alone (design notes, 3.20). Each segment is its own ngspice run. It starts from every node voltage at the end of the one before, held through the operating point, and the bench checks that its first point equals that state. Every source of the stimulus (benches/column_stimulus.tcl) continues across a boundary with the same phase, and each boundary sits in precharge, about 100 ns before CLK falls and clear of every edge of CLK, the address lines and the supply square wave. A segment that stops with "timestep too small" is run again from the same state on a finer step cap, the bench prints the number of such reruns as segment_reruns, and a third stop of one segment fails the bench. Each segment's own ngspice log stays in the run folder.
 
-sa_offset is the production trim procedure (lib/trim.tcl) on the short bench, one ngspice process a mismatch sample. It reads the dummy pair at 27 C and 1.2 V from code 0 and steps the code outward until the reading changes, keeps that code, then finds the toggle point of a static test current at the corner by bisection to 0.1 nA, at code 0 and at the kept code. It prints the code, the trim step seen at the latch, the read count and whether the sample kept its mismatch draw across the corner change.
+sa_offset is the production trim procedure (lib/trim.tcl) on the short bench, one ngspice process a mismatch sample. The procedure reads the amplifier through a command and holds no simulator code, so the same file serves a tester; the bench's ngspice session is benches/spice_session.tcl. It reads the dummy pair at 27 C and 1.2 V from code 0 and steps the code outward until the reading changes, keeps that code, then finds the toggle point of a static test current at the corner by bisection to 0.1 nA, at code 0 and at the kept code. It prints the code, the trim step seen at the latch, the read count and whether the sample kept its mismatch draw across the corner change.
 
 A planted circuit fault, a low predecoder gate of the word-line decoder on the wrong address line, must fail the decoder's row decoder_select in every run. wl_decoder counts an addressed line that never falls as a wrong output and still prints wrong_outputs.
 
