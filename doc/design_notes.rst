@@ -163,7 +163,13 @@ the 0.12 V at which the diode keeps four thermal voltages of drain bias. A
 smaller diode W/L barely moves it, because the narrow devices that would give
 it have the lower threshold of note 1.1. Two diodes in series reach 0.10 V
 but triple the line time constant to 1.5 us at tt, so the single unit stays.
-This case is still open and is listed in signoff/pending.
+
+The lower bound of the window is dropped from the architecture. The diode's
+gate and drain are one node, so it conducts at any line voltage. A low rest
+point only raises the oxide bias, which oxide_headroom_v bounds (note 8.1),
+and the missing drain bias raises the mirror gain of both sides alike, which
+the race and weak read times already include. The upper bound, 0.35 V at
+ss_cold where the oxide budget ends, holds with 0.219 V (signoff sim of sa_read at ss_cold, schematic).
 
 2.3 Bias still settling at the first weak read
 ----------------------------------------------
