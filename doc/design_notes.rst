@@ -169,7 +169,8 @@ gate and drain are one node, so it conducts at any line voltage. A low rest
 point only raises the oxide bias, which oxide_headroom_v bounds (note 8.1),
 and the missing drain bias raises the mirror gain of both sides alike, which
 the race and weak read times already include. The upper bound, 0.35 V at
-ss_cold where the oxide budget ends, holds with 0.219 V (signoff sim of sa_read at ss_cold, schematic).
+ss_cold where the oxide budget ends, holds with 0.219 V (signoff sim of
+sa_read at ss_cold, schematic).
 
 2.3 Bias still settling at the first weak read
 ----------------------------------------------
