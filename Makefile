@@ -7,7 +7,10 @@ OPENVAF  ?= openvaf
 TCLSH    ?= tclsh
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all osdi patterns read record-wordline-open start-ramp test signoff check clean
+CROSSINGS     ?= ff_hot_1v08 ss_hot_1v32 ff_hot_wcs ss_cold_bcs
+SHORT_BENCHES ?= wl_decoder trim_transfer sa_read power_up
+
+.PHONY: all osdi patterns read record-wordline-open start-ramp crossings test signoff check clean
 
 all: osdi
 
@@ -54,6 +57,28 @@ record-wordline-open: osdi
 start-ramp: osdi
 	$(SIGNOFF) sim ramp/wisbit_ramp.toml start_ramp --corner ss_cold --samples 40
 	$(SIGNOFF) sim ramp/wisbit_ramp.toml start_ramp --corner ff_hot --samples 40
+
+# ----------------------------------------------------------------------------
+# Short benches at the range crossings, once before the corners close
+# ----------------------------------------------------------------------------
+# Kept out of check and out of signoff/. Every run goes on after a failed
+# one, and a copy of each run folder is kept under build/crossings/, because
+# the next crossing of the same bench empties it.
+crossings: osdi
+	@status=0; \
+	for bench in $(SHORT_BENCHES); do \
+	    for corner in $(CROSSINGS); do \
+	        keep=build/crossings/$$bench/$$corner; \
+	        rm -rf $$keep; \
+	        mkdir -p $$keep; \
+	        echo "== $$bench at $$corner"; \
+	        $(SIGNOFF) sim crossings/wisbit_crossings.toml $$bench --corner $$corner \
+	            > $$keep/sim.log 2>&1 || status=1; \
+	        cat $$keep/sim.log; \
+	        cp -r build/signoff/wisbit_crossings.sim.$$bench/. $$keep/ 2>/dev/null || true; \
+	    done; \
+	done; \
+	exit $$status
 
 # ----------------------------------------------------------------------------
 # Project tests, then sign-off of every configuration
