@@ -1253,3 +1253,24 @@ mV less the largest bias on an unbroken oxide over the run, and the rows
 sa_oxide_headroom and oxide_headroom hold it at or above zero. column_read
 takes every oxide of the column, broken or not, so its figure bounds the
 unbroken ones from above.
+
+8.2 Dummy gate node lifted by a strong read
+-------------------------------------------
+
+With the series pull-up, column_read at ff_hot still gave an oxide_max_v of
+1.3651 V, a headroom of -0.015 V (signoff sim of column_read at ff_hot,
+schematic, 2026-12-23). The worst oxide is the dummy cell's on BL during
+the read of cell 0, the first pattern read, whose 200 nA spot sits on BLB.
+A rerun of that segment by hand showed BLB rising from 0.060 to 0.415 V
+during the read while BL rose only to 0.099 V. The dummy's gate node
+floats near VPUF with its row closed, and its two unbroken oxides couple it
+to the lines, so it followed BLB up by about 0.4 of its swing, from 1.315
+to 1.466 V, against a VPUF of 1.35 V. It returns as BLB falls back to rest.
+No kick of the word line is involved, and the short bench, whose weak reads
+move a line by a few millivolts, cannot show it.
+
+Every pattern cell has a spot that holds its gate node near its line, so
+only the dummy pair's gate floats high. The case is open: the column row
+oxide_headroom stands in signoff/pending with this figure, while the short
+bench's row is met. A fix must hold the closed dummy's gate node down
+without a fourth device in the cell.

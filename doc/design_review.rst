@@ -190,7 +190,9 @@ Table 1 lists the findings in the order in which they were raised.
        at or above zero by the project's rows oxide_headroom and
        sa_oxide_headroom; wl_decoder's decoder_rise holds the slower rise
        under 10 ns. The first cut's drivers gave -0.200 V on sa_read at
-       ff_hot.
+       ff_hot. The column row is open at ff_hot, where a strong read lifts
+       the dummy's floating gate node (design notes, 8.2), and
+       signoff/pending lists it with its figure.
    * - DR21
      - minor
      - The line just read is 0.18 to 0.20 nA from rest at the next read.
