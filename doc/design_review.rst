@@ -264,7 +264,9 @@ Table 1 lists the findings in the order in which they were raised.
        cover nothing.
      - The analog configurations come with the drawing, and the locked
        limits of both blocks sit unused in signoff/ until then.
-     - CI green with the lock copied.
+     - CI green with the lock copied. The configurations themselves, and
+       their DRC, LVS and extracted rows, come with the drawing of the
+       sense amplifier and the trim DAC.
    * - DR32
      - serious
      - sa_read starts every read from a fresh operating point, so VBN's
