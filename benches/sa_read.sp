@@ -29,6 +29,7 @@ xcell2 vdd    0      wlb2   bl   blb  puf_bitcell
 nspb2  xcell2.g blb  puf_spot_model i600=0
 
 .save v(bl) v(blb) v(clk) v(done) v(dout) v(xsa.q) v(xsa.qb) v(wlbd) v(wlb2)
+.save v(iref)
 
 .control
 * ----------------------------------------------------------------------------
@@ -105,6 +106,26 @@ while pass lt 2
     else
       echo "bl_rest_v = $&vbl"
       echo "blb_rest_v = $&vblb"
+    end
+
+    * ------------------------------------------------------------------------
+    * VBN after the first read
+    * ------------------------------------------------------------------------
+    * VBN (iref here) carries the square wave as a ripple centred on its DC
+    * level, so it is averaged over one supply period ending 1 ns before the
+    * second CLK fall. A single sample differs by the ripple's amplitude
+    * depending on the half of the wave it falls in.
+    let vbnop = -10
+    let vbnread = -10
+    let tvbnto = first + period - 1n
+    let tvbnfrom = tvbnto - sqperiod
+    meas tran vbnop find v(iref) at=0
+    meas tran vbnread avg v(iref) from=$&tvbnfrom to=$&tvbnto
+    if vbnop lt -5 or vbnread lt -5
+      echo "VBN move not measured"
+    else
+      let vbnmove = abs(vbnread - vbnop) * 1e3
+      echo "vbn_move_mv = $&vbnmove"
     end
   end
 

@@ -16,7 +16,7 @@ set spice::bench sa_read
 # process. A run that stops is repeated once on each finer step cap.
 set stepCaps {5n 3n 2n}
 set figureLine {^[a-z][a-z0-9_]* = [-+0-9.eE]+$}
-set noteLine {^(race at|weak read|read at|DONE after|DOUT crossings|race time|rest voltage|line time constant)}
+set noteLine {^(race at|weak read|read at|DONE after|DOUT crossings|race time|rest voltage|line time constant|VBN move)}
 
 set header  [spice::need_file [spice::need SIGNOFF_HEADER]]
 set netlist [spice::need_file [spice::need SIGNOFF_NETLIST]]
