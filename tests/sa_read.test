@@ -14,11 +14,11 @@ source [file join [file dirname [file normalize [info script]]] decks.tcl]
 # transistor models are loaded as signoff loads them at tt, with the
 # configuration's simulator options.
 
-proc standin_deck {name settings} {
+proc standin_deck {name settings {replace {}}} {
     global env
     set dir [deck_folder $name]
     set standin [standin_copy $dir tests/cases/sa_read_standin.sp $settings]
-    set lines [bench_lines benches/sa_read.sp {}]
+    set lines [bench_lines benches/sa_read.sp $replace]
     set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
     if {![regexp -line {^options\s*=\s*"([^"]*)"} \
             [project_text signoff/wisbit.toml] -> options]} {
@@ -173,6 +173,30 @@ test sa-read-no-dout {a DOUT that never moves gives no read figure} -body {
         dict exists $figures $name
     }
 } -result {0 0 0}
+
+# ----------------------------------------------------------------------------
+# VBN after the first read
+# ----------------------------------------------------------------------------
+# 0.05 nA drawn from IREF from 1 us on lowers it by 0.5 mV on the stand-in's
+# 10 Mohm. With the bias net renamed in the bench circuit, iref is no node.
+
+test sa-read-vbn-step {a known VBN step} -body {
+    lassign [run_deck [standin_deck sa_vbn_step {vbn_step 0.05}]] code figures
+    list $code [near [dict get $figures vbn_move_mv] 0.5 0.05]
+} -result {0 1}
+
+test sa-read-no-vbn {no iref node gives no VBN figure} -body {
+    set dir [deck_folder sa_vbn_core]
+    regsub -all {(\s)iref(\s)} [project_text benches/sa_core.sp] {\1vbias\2} core
+    set path [file join $dir sa_core.sp]
+    set out [open $path w]
+    puts $out $core
+    close $out
+    set replace [dict create benches/sa_core.sp ".include $path"]
+    lassign [run_deck [standin_deck sa_no_vbn {} $replace]] code figures output
+    list $code [dict exists $figures vbn_move_mv] \
+        [regexp -line {^VBN move not measured$} $output]
+} -result {0 0 1}
 
 # ----------------------------------------------------------------------------
 # Command that repeats a stopped run

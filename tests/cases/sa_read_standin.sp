@@ -17,12 +17,15 @@
 * decision after dout_delay and DONE after done_delay, or after 0.415 times
 * done_delay in the slow window when fast_done is set. dout_pulse adds a
 * pulse on DOUT after each decision, and dout_stuck holds DOUT low.
+* vbn_step (in nA) is drawn from IREF from 1 us on, which lowers it by 10 mV
+* a nA.
 .param line_cap=23f
 .param race_time=800n weak_time=300n
 .param race_never=0
 .param slow_from=0 slow_to=0 slow_scale=1.25
 .param dout_delay=0.2n done_delay=1.2n
 .param dout_pulse=0 dout_stuck=0 fast_done=0
+.param vbn_step=0
 
 * A selected cell holds its gate 0.9 V above the higher line, so a 5 nA spot
 * carries about 37 nA and moves its line by 5 mV within 10 ns. An unselected
@@ -39,6 +42,7 @@ rvbp   VBP    VSS    1meg
 
 .subckt puf_trim_dac VDD VSS IREF T0 T1 T2 T3 BL BLB VBP CLK DONE
 rref   IREF   VSS    10meg
+ivbn   IREF   VSS    pulse(0 {vbn_step*1n} 1u 1n 1n 1 2)
 rrun   run    VSS    1meg
 .ends puf_trim_dac
 
