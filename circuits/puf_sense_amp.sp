@@ -80,8 +80,19 @@ xptail  ptail  enb    VDD   VDD  sg13_lv_pmos w=1.00u l=0.13u
 xdetr   dets   clkbuf VDD   VDD  sg13_lv_pmos w=0.50u l=0.13u
 xdetl   EN     VL     dets  VDD  sg13_lv_pmos w=0.30u l=0.50u
 xdetrr  EN     VR     dets  VDD  sg13_lv_pmos w=0.30u l=0.50u
-xdsink  EN     VBN    VSS   VSS  sg13_hv_nmos w=1.00u l=10u   $ one 4 nA unit of the IREF mirror
+xdsink  EN     dbn    VSS   VSS  sg13_hv_nmos w=1.00u l=10u   $ 4 nA, a 1:1 copy of xdbnd
 xdrst   EN     clkbuf VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u
+
+* sink bias
+* The sink's gate is a local copy of VBN, taken through a PMOS mirror. On VBN
+* itself, EN's rail-to-rail swing pulled the column's bias through the sink's
+* gate every read, and VBN had not recovered by the next read. VBN now sees
+* only the gate of xdbvbn, whose drain stays in saturation, so its load is
+* still one unit.
+xdbvbn  dbp    VBN    VSS   VSS  sg13_hv_nmos w=1.00u l=10u   $ one 4 nA unit of the IREF mirror
+xdbpd   dbp    dbp    VDD   VDD  sg13_lv_pmos w=0.60u l=2.5u  $ W/L of the whole VBP diode in a quarter of its area
+xdbpm   dbn    dbp    VDD   VDD  sg13_lv_pmos w=0.60u l=2.5u  $ same as the diode, so dbn carries 4 nA
+xdbnd   dbn    dbn    VSS   VSS  sg13_hv_nmos w=1.00u l=10u   $ hv unit, so the sink copies it 1:1
 
 xdon1n  enb    EN     VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u
 xdon1p  enb    EN     VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u
