@@ -142,6 +142,55 @@ Without that limit the operating point of sa_read's weak reads at ss_cold
 failed in gmin and source stepping, at every step cap, once the completion
 logic and the start-up path were both in the short bench.
 
+1.5 Detector sink moved VBN
+---------------------------
+
+The detector's 4 nA sink had its gate on VBN, the bias net of the whole
+column, and its drain on EN. EN is pulled to 0 V in reset and lifted to VDD
+at every decision, so each edge moved the sink between triode and
+saturation and coupled its gate charge into VBN. sa_read now makes its
+balanced races back to back in one transient and prints vbn_move_mv, the
+distance of VBN from its operating point as the second race starts. The
+square wave rides on VBN as a ripple of about 0.33 mV either side of its DC
+level, so the figure is the average over one supply period ending 1 ns
+before the second CLK fall. On the first cut VBN stood 2.01 mV off at tt,
+2.39 mV at ff_hot and 1.73 mV at ss_cold, which moves IB by a few percent
+(signoff sim of sa_read, schematic, 2026-12-23).
+
+The sink now takes its gate from a local node. An hv unit on VBN carries
+4 nA into a PMOS diode, a PMOS of the same size mirrors it into a local hv
+diode, and the sink copies that diode 1:1. EN's swing lands on the local
+node, which moves by about 15 mV at each edge and recovers within the
+read. VBN still carries one hv gate, now always in saturation, so its load
+and the start-up path are unchanged.
+
+.. list-table:: Table 14. sa_read with the local sink bias (signoff sim, schematic, 2026-12-23)
+   :header-rows: 1
+
+   * - Corner
+     - vbn_move_mv, first cut
+     - vbn_move_mv, repaired
+     - t0 (ns), first cut / repaired
+   * - tt
+     - 2.0089
+     - 0.0208
+     - 968.36 / 953.72
+   * - ff_hot
+     - 2.3878
+     - 0.0165
+     - 394.43 / 392.23
+   * - ss_cold
+     - 1.7303
+     - 0.0127
+     - 1620.0 / 1618.3
+
+Every other sa_read figure moved by less than 1 %. The project's row
+sa_vbn_recovery holds the figure below 0.35 mV, the move that shifts IB by
+0.5 %. The 8 nA branch raised the read energy at tt from 0.475 to 0.499 pJ,
+its bias share from 0.118 to 0.146 pJ (signoff sim of column_read at tt,
+schematic, 2026-12-23), and power_up at tt still met start_up_rest at
+0.031 mV (signoff sim of power_up, schematic, 2026-12-23).
+
 2 Bias
 ======
 

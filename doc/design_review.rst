@@ -209,9 +209,12 @@ Table 1 lists the findings in the order in which they were raised.
      - moderate
      - EN's swing on the detector sink moves VBN, and so IB, by about 2.5 %
        at the next read.
-     - Open. The sink is to be isolated from EN.
-     - Open. sa_read's VBN figure of two reads in one transient is not
-       built yet, and signoff/pending lists it.
+     - The sink takes its gate from a local diode fed by a mirror of one
+       IREF unit, so EN's swing lands on a local node and VBN sees one
+       gate that stays in saturation (design notes, 1.5).
+     - sa_read prints vbn_move_mv over two back-to-back races at every
+       corner, held below 0.35 mV by the project's row sa_vbn_recovery.
+       The first cut gave 2.01 mV at tt, and the repair 0.021 mV.
    * - DR24
      - moderate
      - The trim DAC tied IREF to VBN through an always-on pass gate.
@@ -272,7 +275,8 @@ Table 1 lists the findings in the order in which they were raised.
      - sa_read starts every read from a fresh operating point, so VBN's
        distance from rest at a second read could never fail.
      - Two reads back to back in one transient.
-     - Open with DR23.
+     - sa_read's row sa_vbn_recovery, which the first cut's sense
+       amplifier missed at tt, ff_hot and ss_cold.
    * - DR33
      - serious
      - A crossings configuration in signoff/ would run in CI at every row.
