@@ -275,8 +275,8 @@ Table 1 lists the findings in the order in which they were raised.
      - sa_read starts every read from a fresh operating point, so VBN's
        distance from rest at a second read could never fail.
      - Two reads back to back in one transient.
-     - sa_read's row sa_vbn_recovery, which the first cut's sense
-       amplifier missed at tt, ff_hot and ss_cold.
+     - sa_read's row sa_vbn_recovery, whose limit the first cut's sense
+       amplifier exceeded at tt, ff_hot and ss_cold.
    * - DR33
      - serious
      - A crossings configuration in signoff/ would run in CI at every row.
