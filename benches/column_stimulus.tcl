@@ -16,15 +16,20 @@ namespace eval stimulus {
 
     # Phase of the square wave in every read, from its rising edge to the
     # CLK fall. Each is the phase of the corner's slowest weak read in
-    # sa_read with the completion logic and the start-up path (signoff sim
-    # of sa_read, schematic, each corner, 2026-12-23), and it holds for the
-    # whole run.
+    # sa_read with the series word-line pull-up and the local sink bias
+    # (signoff sim of sa_read in crossings/wisbit_crossings.toml, schematic,
+    # each corner and crossing, 2026-12-23), and it holds for the whole run.
+    # The last four are the crossings of make crossings.
     variable phases {
-        tt      6.25e-9
-        ss_cold 6.25e-9
-        ff_hot  12.5e-9
-        sf_hot  18.75e-9
-        fs_cold 50e-9
+        tt          6.25e-9
+        ss_cold     6.25e-9
+        ff_hot      12.5e-9
+        sf_hot      18.75e-9
+        fs_cold     50e-9
+        ff_hot_1v08 6.25e-9
+        ss_hot_1v32 31.25e-9
+        ff_hot_wcs  6.25e-9
+        ss_cold_bcs 6.25e-9
     }
 }
 

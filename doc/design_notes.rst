@@ -925,38 +925,90 @@ DOUT crosses VDD/2 again in balanced races, which are the failures of note
 5 Crossings of the ranges
 =========================
 
-The shortest bench of each block was run once outside CI, on 2026-12-22 with
-`signoff sim` of the schematic at commit 7b38f7e, at three crossings of the
-specification's ranges that no corner covers. Fast and hot at low supply is
-the ff_hot corner at 1.08 V. The two passive crossings are slow transistors
-at 1.08 V and 0 C with the best-case resistors and capacitors, and fast
-transistors at 1.32 V and 70 C with the worst-case ones, both made in a
-configuration kept out of the project. Table 3 gives the result. Every
-block worked and every row that these benches carry was met.
+The short benches run once outside CI at the four crossings of the
+supply and temperature ranges that no corner covers: ff at 70 C and
+1.08 V, ss at 70 C and 1.32 V, ff at 70 C and 1.32 V with worst-case
+resistors and capacitors, and ss at 0 C and 1.08 V with best-case ones.
+Slow and cold at 1.08 V is the ss_cold corner itself. The configuration
+crossings/wisbit_crossings.toml adds these corners to the locked ones and
+carries the short benches' rows, and `make crossings` runs each short bench
+at each crossing. It stays out of signoff/, which CI runs whole.
+
+Table 3 gives the worst figure of each bench at each crossing, on the
+column with the series word-line pull-up of note 8.1 and the local sink
+bias of note 1.5 (`signoff sim` of the schematic, 2026-12-23; wl_decoder at
+commit c526539, which has the same decoder, the other benches at commit
+266368b with the crossing phases of benches/column_stimulus.tcl). Every
+block worked and every row that these benches carry was met at every
+crossing. Each sa_read run at a crossing except ss_hot_1v32 stopped once at
+a latch snap and went through on the 3 ns step cap, and power_up at
+ss_cold_bcs reran one segment. sa_read ran a second time at the crossings
+once the configuration carried sa_oxide_headroom and sa_vbn_recovery, with
+the same figures, and met both.
 
 .. list-table:: Table 3. Short benches at the crossings
    :header-rows: 1
 
-   * - Crossing
-     - t0 (ns)
-     - Smallest trim step (nA)
-     - Decoder wrong outputs
-     - Slowest word-line edge (ns)
-   * - ff, 70 C, 1.08 V
-     - 328
-     - 0.492
+   * - Figure
+     - ff, 70 C, 1.08 V
+     - ss, 70 C, 1.32 V
+     - ff, 70 C, 1.32 V, wcs
+     - ss, 0 C, 1.08 V, bcs
+   * - t0 (ns)
+     - 499.9
+     - 988.3
+     - 479.9
+     - 1317
+   * - Weak read (ns), its phase (ns)
+     - 197.9, 6.25
+     - 170.4, 31.25
+     - 98.66, 6.25
+     - 416.7, 6.25
+   * - DONE after DOUT (ns)
+     - 0.183
+     - 0.192
+     - 0.123
+     - 0.323
+   * - Extra DOUT crossings
      - 0
-     - 0.22
-   * - ss, 0 C, 1.08 V, best-case passives
-     - 1044
-     - 0.469
      - 0
-     - 0.31
-   * - ff, 70 C, 1.32 V, worst-case passives
-     - 337
-     - 0.489
      - 0
-     - 0.19
+     - 0
+   * - oxide_headroom_v on sa_read (V)
+     - 0.0174
+     - 0.0883
+     - 0.0163
+     - 0.1475
+   * - vbn_move_mv
+     - 0.0123
+     - 0.0153
+     - 0.0120
+     - 0.0145
+   * - Smallest trim step (nA)
+     - 0.4946
+     - 0.4732
+     - 0.4911
+     - 0.4729
+   * - Decoder wrong outputs
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Word-line rise / fall (ns)
+     - 8.016 / 0.228
+     - 7.637 / 0.230
+     - 6.826 / 0.185
+     - 7.922 / 0.307
+   * - power_up wrong reads
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Distance from rest at the first weak read (mV)
+     - 0.052
+     - 0.074
+     - 0.061
+     - 0.024
 
 6 Start-up from power-up
 ========================

@@ -281,8 +281,8 @@ Table 1 lists the findings in the order in which they were raised.
      - serious
      - A crossings configuration in signoff/ would run in CI at every row.
      - The crossings configuration lives under crossings/.
-     - Open. The crossings of the short benches run again after the
-       remaining repairs, and signoff/pending lists them.
+     - make crossings, run once on the repaired schematic: every row of
+       the short benches met at the four crossings (design notes, 5).
    * - DR34
      - moderate
      - The intact-oxide bound could not be one row across corners of

@@ -65,7 +65,7 @@ A planted circuit fault, a low predecoder gate of the word-line decoder on the w
 
 The project's own tests run the measurements of column_read, power_up, weak_read, sa_read, trim_transfer and read_noise on behavioural stand-ins with known answers, and the trim procedure on a stand-in amplifier with a known offset. They also check that a read without DONE, a race that never ends, a missing input and a silent noise source give no passing figure.
 
-The recorded run of the design review, with the word line held open after DONE, is `make record-wordline-open`.
+The recorded run of the design review, with the word line held open after DONE, is `make record-wordline-open`. `make crossings` runs the short benches at the four crossings of the supply and temperature ranges that no corner covers, from crossings/wisbit_crossings.toml, which CI does not run (design notes, 5).
 
 ## 4 Tools
 
