@@ -1270,6 +1270,63 @@ stepping, the segments' operating points among them. wl_decoder at tt ran
 with it and met its rows (signoff sim, schematic, 2026-12-23); the other
 benches met it first in the CI run of the commit that moved it.
 
+7.4 Run time with gmin stepping in every bench
+----------------------------------------------
+
+With noopiter in the configuration's options, the series word-line pull-up
+and the local sink bias, the CI run of commit 4f128ec (fresh clone, HOME
+empty, 2026-12-23) took 48.2 minutes on 8 cores and 324 CPU minutes, tests
+included, against 88.9 minutes and 635 CPU minutes for commit 88f0aa2.
+Table 15 gives the benches' run times, taken from the first and last file
+of each run folder.
+
+.. list-table:: Table 15. Bench run times in the CI run of commit 4f128ec
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Each (s)
+     - Sum (s)
+   * - column_read
+     - 5
+     - 1048 to 1175
+     - 5584
+   * - sa_offset
+     - 200
+     - 36 to 84, mean 50
+     - 9979
+   * - sa_read
+     - 5
+     - 229 to 453
+     - 1684
+   * - power_up
+     - 5
+     - 205 to 235
+     - 1081
+   * - weak_read
+     - 1
+     - 259
+     - 259
+   * - wl_decoder
+     - 5
+     - 43 to 50
+     - 231
+   * - trim_transfer
+     - 5
+     - 34 to 47
+     - 201
+   * - read_noise
+     - 5
+     - 13 to 19
+     - 78
+
+The sum is about 19,100 s, 318 core-minutes, and the planted fault took
+45 s more. column_read fell from 31 to 35 minutes a corner to under 20 and
+sa_offset from 91 s to 50 s a run on average, but the whole is still half
+again the plan's 210 core-minutes and the wall time is over the 40-minute
+limit. The pending rows ci_cpu_time, column_read_time and sa_offset_time
+carry these figures.
+
 8 Word line
 ===========
 
@@ -1348,6 +1405,19 @@ of wl_decoder, schematic, 2026-12-23). sa_read gave the figures of Table
      - 1.335
      - 0.0150
      - 89.706 / 89.292
+
+The series device costs standing power. It puts each closed word line
+behind a resistance of a few nanoseconds' time constant, longer than the
+1 ns edges of the supply square wave, so every edge now charges the 33
+closed lines through it and loses about C times the step squared instead of
+following the ramp. The column's idle power at tt rose from 58.2 to 72.0 nW
+between the column_read run with only the local sink bias of note 1.5 and
+the CI run with both repairs (fresh clone of commit 4f128ec, 2026-12-23).
+The decoder's own static current, from an operating point of its netlist
+alone at tt, rose by only 1.3 nA, the gate leakage of the 33 long devices.
+The rest fits the loss on the square wave by estimate: about 10 fF a line,
+33 lines and a 60 mV step twice a 100 ns period give about 12 nW. It was
+not simulated apart. The read energy at tt came to 0.537 pJ against 0.6 pJ.
 
 sa_read and column_read print oxide_headroom_v, the corner's vdd plus 30
 mV less the largest bias on an unbroken oxide over the run, and the rows

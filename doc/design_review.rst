@@ -233,9 +233,12 @@ Table 1 lists the findings in the order in which they were raised.
    * - DR26
      - serious
      - sa_offset and column_read cost more CPU than the plan allows.
-     - Open. Bisection to 0.1 nA and the other savings are still to come.
-     - The CI log's run times. sa_offset_time and column_read_time stay in
-       signoff/pending.
+     - Bisection to 0.1 nA and gmin stepping from the start of every
+       operating point are in. The CI run of commit 4f128ec still took 324
+       CPU minutes, sa_offset 50 s a run on average and column_read under
+       20 minutes a corner (design notes, 7.4).
+     - Open. The CI log's run times; ci_cpu_time, sa_offset_time and
+       column_read_time stay in signoff/pending with these figures.
    * - DR27
      - serious as written
      - A logic fault that compares each read with the previous one cannot
@@ -304,8 +307,8 @@ Table 1 lists the findings in the order in which they were raised.
    * - DR36
      - moderate
      - CI used more CPU than the plan's 210 core-minutes.
-     - Open. Bisection to 0.1 nA is in, and sa_offset's operating points
-       start with gmin stepping (design notes, 7.3).
+     - Open. Bisection to 0.1 nA is in, and every operating point starts
+       with gmin stepping (design notes, 7.3 and 7.4).
      - ci_cpu_time in signoff/pending, with the closing note's CI times.
    * - DR37
      - moderate

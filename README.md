@@ -28,7 +28,7 @@ VPUF  +--------v---------+  BL   | VL/VR race, |  trim      |
 
 ## 2 Results
 
-The table below holds the figures of the sign-off run of 2026-12-23 on the column with the repairs of the review (`make check` in a fresh clone of commit c81915d, schematic, all five corners, 40 mismatch samples a corner for the offset rows). That run failed only on trim_transfer at ss_cold, whose operating point did not converge; the fix is in commit 88f0aa2 (design notes, 7.3). Every figure comes from the schematic, because the sense amplifier and the trim DAC are not drawn yet. The specification binds the read rows to extracted transistors, so signoff/pending keeps both drawn blocks open until their extractions are read.
+The table below holds the figures of the sign-off run of 2026-12-23 on the column with the repairs of the review, the series word-line pull-up and the local bias of the detector sink (`make check` in a fresh clone of commit 4f128ec, schematic, all five corners, 40 mismatch samples a corner for the offset rows). Every figure comes from the schematic, because the sense amplifier and the trim DAC are not drawn yet. The specification binds the read rows to extracted transistors, so signoff/pending keeps both drawn blocks open until their extractions are read.
 
 | Row | Limit | Figure | Corner | Status |
 |-----|-------|--------|--------|--------|
@@ -36,22 +36,24 @@ The table below holds the figures of the sign-off run of 2026-12-23 on the colum
 | read_corners | 0 bits wrong | 0 at every corner | all five | met, schematic |
 | start_up | 0 wrong warm-up or weak reads from power-up | 0 at every corner | all five | met, schematic |
 | oxide_bias | at least 0.6 V | 0.773 V | ss_cold | met, schematic |
-| read_time | at most 2000 ns | 500.1 ns | ss_cold | met, schematic |
-| read_energy | at most 0.6 pJ | 0.475 pJ | tt | met, schematic |
-| offset_pretrim | sigma at most 1.0 nA | met at every corner | all five | met, schematic |
-| offset_residual | within 1.5 nA at 3 sigma | met at every corner | all five | met, schematic |
+| read_time | at most 2000 ns | 499.5 ns | ss_cold | met, schematic |
+| read_energy | at most 0.6 pJ | 0.537 pJ | tt | met, schematic |
+| offset_pretrim | sigma at most 1.0 nA | 0.582 nA at worst | ss_cold | met, schematic |
+| offset_residual | within 1.5 nA at 3 sigma | -1.116 to 1.326 nA at worst | sf_hot | met, schematic |
 | model_read_time | within 15 % | | tt | model not built |
 | sequencer rows | | | | sequencer not built |
 | weak_2na_hot (stretch) | 0 bits wrong | 0 | ss_cold, 70 C | met, schematic |
-| noise_margin (stretch) | at least 6 sigma | 24.1 sigma at ff_hot | all five | met, estimate from .noise |
+| noise_margin (stretch) | at least 6 sigma | 24.0 sigma at ff_hot | all five | met, estimate from .noise |
 
-The offset figures of that run were not kept; a separate run of sa_offset at sf_hot over the same 40 samples gave a pre-trim sigma of 0.495 nA and a residual of 1.248 nA at 3 sigma, with trim codes -4 to 3 and no weak read wrong (signoff sim of sa_offset, schematic, 2026-12-23).
+Each column read takes the corner's worst supply phase from sa_read, and the column runs in segments. Its weak reads took 203.6 / 203.7 ns (BL / BLB) at tt, 499.4 / 499.5 at ss_cold, 89.1 / 89.1 at ff_hot, 280.9 / 281.1 at sf_hot and 322.7 / 324.2 at fs_cold, and in each of them DONE rose 0.17 to 0.46 ns after DOUT crossed VDD/2. The segments needed 6, 8, 0, 2 and 5 reruns in that order. From power-up every warm-up read raised DONE at every corner, the first DONE came 0.50 to 0.72 us after the supply ramp began, and the lines started the first weak read at most 0.079 mV from rest (ss_cold), against 0.7 mV.
 
-Each column read takes the corner's worst supply phase from sa_read, and the column runs in segments. Its weak reads took 203.9 / 204.0 ns (BL / BLB) at tt, 499.9 / 500.1 at ss_cold, 89.2 / 89.2 at ff_hot, 281.6 / 282.0 at sf_hot and 325.2 / 325.3 at fs_cold, and in each of them DONE rose 0.17 to 0.46 ns after DOUT crossed VDD/2. The segments needed 3, 9, 0, 0 and 4 reruns in that order. From power-up every warm-up read raised DONE at every corner, the first DONE came 0.50 to 0.72 us after the supply ramp began, and the lines started the first weak read at most 0.079 mV from rest (ff_hot), against 0.7 mV. The read energy at tt is 0.475 pJ: the completion logic and the start-up path raised it from the first cut's 0.408 pJ.
+The project adds rows of its own. On the short bench at the worst of eight supply phases, the zero-difference race (sa_read.t0_ns) lasts 939 ns at tt and 1615 ns at ss_cold, its worst corner, against 2000 ns, DONE rises 0.123 to 0.319 ns after DOUT has settled, and DOUT never crosses VDD/2 again (sa_done_after_dout and sa_dout_crossings). VBN stands at most 0.0154 mV from its operating point as the second of two back-to-back reads starts, against 0.35 mV (sa_vbn_recovery; the first cut's sink gave 2.0 mV at tt). No unbroken oxide of the short bench rises above the top of the supply square wave, with 0.0153 V to spare at ff_hot (sa_oxide_headroom). The smallest trim step as the latch sees it (trim_transfer) is 0.468 nA at fs_cold, and no step is negative. The decoder selects every row with no wrong output; its word lines fall in at most 0.345 ns and rise in at most 9.25 ns, at ss_cold, against 10 ns.
 
-The project adds rows of its own. On the short bench at the worst of eight supply phases, the zero-difference race (sa_read.t0_ns) lasts 968 ns at tt and 1620 ns at ss_cold, its worst corner, against 2000 ns, DONE rises 0.126 to 0.322 ns after DOUT has settled, and DOUT never crosses VDD/2 again (sa_done_after_dout and sa_dout_crossings; signoff sim of sa_read, schematic, each corner, 2026-12-23; design notes, 7). The smallest trim step as the latch sees it (trim_transfer) is 0.468 nA at fs_cold, and no step is negative (signoff sim of trim_transfer, schematic, each corner, 2026-12-23). The decoder selects every row with no wrong output, and its slowest word-line edge is 0.35 ns at ss_cold against 10 ns (sign-off run of 2026-12-22, commit 833eee6; the decoder has not changed since).
+One row of the project's own is not met. In the column, the dummy cell's floating gate node follows BLB up during the read of a 200 nA cell on BLB, and at ff_hot its unbroken oxide on BL sees 1.365 V, 0.0147 V past the 1.35 V top of the square wave (oxide_headroom; design notes, 8.2). It stands in signoff/pending with that figure. At tt the same figure has 0.0038 V to spare.
 
-The read energy at tt splits into 0.118 pJ of bias and 0.357 pJ of switching. By pin it is 0.385 pJ into VDD, 0.030 pJ into VPUF and 0.060 pJ into the IREF source.
+The read energy at tt splits into 0.180 pJ of bias and 0.357 pJ of switching. By pin it is 0.447 pJ into VDD, 0.030 pJ into VPUF and 0.060 pJ into the IREF source. The local sink bias and the series word-line pull-up raised it from 0.475 pJ (design notes, 1.5 and 8.1).
+
+That CI run took 48.2 minutes on 8 cores and 324 CPU minutes, tests included; the benches' runs added up to about 318 core-minutes, against the plan's 210 core-minutes and its aim of 30 minutes.
 
 ## 3 Verification
 
