@@ -57,7 +57,7 @@ That CI run took 48.2 minutes on 8 cores and 324 CPU minutes, tests included; th
 
 ## 3 Verification
 
-signoff runs column_read, power_up, sa_read, trim_transfer, read_noise and wl_decoder at every corner, weak_read at ss_cold and 70 C, and sa_offset at every corner over 40 fixed-seed mismatch samples. column_read reads the default pattern on the whole column from power-up, with four warm-up reads on the dummy row, the supply square wave and inputs through 1 kohm. weak_read does the same for the 2 nA cells of the stretch pattern at 70 C. sa_read reads the dummy pair on a short bench of the sense amplifier, precharge and trim DAC, with the balanced race and both weak reads at eight phases of the supply square wave (a command that repeats a run stopped by "timestep too small" at a finer step, design notes 3.17), trim_transfer reads all 16 trim codes on it as the latch sees them, and read_noise estimates the noise margin of the weakest read from .noise on it. wl_decoder walks every row of the decoder. power_up starts the whole column from a supply ramp with IREF starting at the same time, makes the four warm-up reads and then reads a 5 nA cell on BL and one on BLB, and prints the wrong or undecided reads and each line's distance from rest as the first weak read starts.
+signoff runs column_read, power_up, sa_read, trim_transfer, read_noise and wl_decoder at every corner, weak_read at ss_cold and 70 C, and sa_offset at every corner over 40 fixed-seed mismatch samples. column_read reads the default pattern on the whole column from power-up, with four warm-up reads on the dummy row, the supply square wave and inputs through 1 kohm. weak_read does the same for the 2 nA cells of the stretch pattern at 70 C. sa_read reads the dummy pair on a short bench of the sense amplifier, precharge and trim DAC, with the balanced race and both weak reads at eight phases of the supply square wave (a command that repeats a run stopped by "timestep too small" at a finer step, design notes 3.17), trim_transfer reads all 16 trim codes on it as the latch sees them, and read_noise estimates the noise margin of the weakest read from .noise on it. sa_read also prints the largest bias on an unbroken oxide and how far VBN has moved as the second of two back-to-back races starts, and column_read prints the largest bias on any oxide of the column. wl_decoder walks every row of the decoder. power_up starts the whole column from a supply ramp with IREF starting at the same time, makes the four warm-up reads and then reads a 5 nA cell on BL and one on BLB, and prints the wrong or undecided reads and each line's distance from rest as the first weak read starts.
 
 column_read, weak_read and power_up run their transients in segments of one read (benches/segments.tcl), because the kit's compiled MOS model can return a NaN at a Newton iterate during a latch snap and so end a long transient at a point that depends on its time grid alone (design notes, 3.20). Each segment is its own ngspice run. It starts from every node voltage at the end of the one before, held through the operating point, and the bench checks that its first point equals that state. Every source of the stimulus (benches/column_stimulus.tcl) continues across a boundary with the same phase, and each boundary sits in precharge, about 100 ns before CLK falls and clear of every edge of CLK, the address lines and the supply square wave. A segment that stops with "timestep too small" is run again from the same state on a finer step cap, the bench prints the number of such reruns as segment_reruns, and a third stop of one segment fails the bench. Each segment's own ngspice log stays in the run folder.
 
