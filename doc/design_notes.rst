@@ -162,7 +162,8 @@ The sink now takes its gate from a local node. An hv unit on VBN carries
 diode, and the sink copies that diode 1:1. EN's swing lands on the local
 node, which moves by about 15 mV at each edge and recovers within the
 read. VBN still carries one hv gate, now always in saturation, so its load
-and the start-up path are unchanged.
+and the start-up path are unchanged. Table 14 compares sa_read before and
+after the repair.
 
 .. list-table:: Table 14. sa_read with the local sink bias (signoff sim, schematic, 2026-12-23)
    :header-rows: 1
