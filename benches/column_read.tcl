@@ -108,7 +108,8 @@ end
 }
 
 # Every oxide of the column, broken or not, bounds the unbroken ones. A
-# failed let keeps the preset, so a missing gate node leaves no figure.
+# failed let keeps the preset, so a missing gate node leaves no figure. The
+# lines are the same in every segment.
 proc oxide_lines {} {
     set lines "\nlet oxides = vector(66) * 0 - 1e3\n"
     set index 0
@@ -128,6 +129,8 @@ end
 }
     return $lines
 }
+
+set oxideLines [oxide_lines]
 
 proc energy_lines {ts te} {
     global window idle
@@ -171,7 +174,7 @@ end
 }
 
 proc measure {index ts te} {
-    global warmup reads
+    global warmup reads oxideLines
     set lines {}
     foreach read [column::segment_reads $reads $ts $te] {
         if {$read >= $warmup} {
@@ -181,7 +184,7 @@ proc measure {index ts te} {
             append lines [weak_lines $read $cell $ts blb]
         }
     }
-    append lines [oxide_lines]
+    append lines $oxideLines
     append lines [energy_lines $ts $te]
     return $lines
 }
@@ -260,7 +263,7 @@ if {[dict exists $weak weak_bl_read_ns] && [dict exists $weak weak_blb_read_ns]}
 set segmentCount [llength [dict get $result segments]]
 if {$oxideSegments == $segmentCount && $segmentCount > 0} {
     puts "oxide_max_v = $oxideMax"
-    puts "oxide_headroom_v = [expr {$vdd + 0.03 - $oxideMax}]"
+    puts "oxide_headroom_v = [expr {$vdd + $stimulus::ripple - $oxideMax}]"
 } else {
     puts "oxide bias not measured: [expr {$segmentCount - $oxideSegments}] segments have no figure"
 }

@@ -931,9 +931,9 @@ supply and temperature ranges that no corner covers: ff at 70 C and
 1.08 V, ss at 70 C and 1.32 V, ff at 70 C and 1.32 V with worst-case
 resistors and capacitors, and ss at 0 C and 1.08 V with best-case ones.
 Slow and cold at 1.08 V is the ss_cold corner itself. The configuration
-crossings/wisbit_crossings.toml adds these corners to the locked ones and
-carries the short benches' rows, and `make crossings` runs each short bench
-at each crossing. It stays out of signoff/, which CI runs whole.
+crossings/wisbit_crossings.toml takes the column's configuration whole and
+adds these corners to it, and `make crossings` runs each short bench at
+each crossing. It stays out of signoff/, which CI runs whole.
 
 Table 3 gives the worst figure of each bench at each crossing, on the
 column with the series word-line pull-up of note 8.1 and the local sink
@@ -944,8 +944,10 @@ block worked and every row that these benches carry was met at every
 crossing. Each sa_read run at a crossing except ss_hot_1v32 stopped once at
 a latch snap and went through on the 3 ns step cap, and power_up at
 ss_cold_bcs reran one segment. sa_read ran a second time at the crossings
-once the configuration carried sa_oxide_headroom and sa_vbn_recovery, with
-the same figures, and met both.
+once the configuration, then a copy of the column's benches and rows,
+carried sa_oxide_headroom and sa_vbn_recovery, with the same figures, and
+met both. wl_decoder at ff_hot_wcs and ss_cold_bcs gave the same figures
+again from the configuration as it now stands.
 
 .. list-table:: Table 3. Short benches at the crossings
    :header-rows: 1
