@@ -66,11 +66,8 @@ test column-read-dummy-oxide {an overdriven dummy oxide gives negative headroom}
 
 test column-read-no-dummy {a missing dummy gate node gives no oxide figures} -body {
     set dir [deck_folder nodummy]
-    set standin [standin_copy $dir tests/cases/column_standin.sp {}]
-    set channel [open $standin]
-    set text [read $channel]
-    close $channel
-    regsub -line {^xcd .*$} $text {} text
+    regsub -line {^xcd .*$} [project_text tests/cases/column_standin.sp] {} text
+    set standin [file join $dir column_standin.sp]
     set channel [open $standin w]
     puts $channel $text
     close $channel
