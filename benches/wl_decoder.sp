@@ -32,9 +32,9 @@ vsense   vdd_pin  vdd_blk  0
 * ----------------------------------------------------------------------------
 * Inputs
 * ----------------------------------------------------------------------------
-* Cycles 0 to 13 select rows 22 6 31 13 21 8, the dummy, then rows
-* 0 25 9 17 14 30 and the dummy again. Rows 17 to 14 toggle all five
-* address bits.
+* Cycles 0 to 13 address rows 22 6 31 13 21 8, then DSEL, then rows
+* 0 25 9 17 14 30 and DSEL again. Rows 17 to 14 toggle all five address
+* bits. The dummy line falls in every cycle, alone in the two DSEL cycles.
 
 vwlen    wlen_src  0  pulse(0 {vdd} {lead+50n}      0.5n 0.5n {100n-0.5n}     {cycle})
 vdsel    dsel_src  0  pulse(0 {vdd} {lead+6*cycle}  0.5n 0.5n {cycle-0.5n}    {7*cycle})
@@ -186,7 +186,7 @@ foreach row 22 6 31 13 21 8 32 0 25 9 17 14 30 32
   let inside   = finish le tend
 
   foreach out 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32
-    if $out eq $row
+    if $out eq $row or $out eq 32
       let good   = 0
       let sample = -1
       if inside

@@ -47,8 +47,6 @@ xa4_buf_p    a4_buf    a4_inv    VDD       VDD  sg13_lv_pmos w=0.15u l=0.35u
 * DSEL
 xdsel_inv_n  dsel_inv  DSEL      VSS       VSS  sg13_lv_nmos w=0.15u l=0.13u
 xdsel_inv_p  dsel_inv  DSEL      VDD       VDD  sg13_lv_pmos w=0.15u l=0.35u
-xdsel_buf_n  dsel_buf  dsel_inv  VSS       VSS  sg13_lv_nmos w=0.15u l=0.13u
-xdsel_buf_p  dsel_buf  dsel_inv  VDD       VDD  sg13_lv_pmos w=0.15u l=0.35u
 
 * WLEN
 xwlen_inv_n  wlen_inv  WLEN      VSS       VSS  sg13_lv_nmos w=0.15u l=0.13u
@@ -373,13 +371,15 @@ xwl31_pb     WLB31     hi7       wl31_p    VDD  sg13_lv_pmos w=0.15u l=0.13u
 * ----------------------------------------------------------------------------
 * Dummy driver
 * ----------------------------------------------------------------------------
-* Same size as a word-line driver, so the dummy line sees the same edges. WLEN
-* drives the NMOS next to the output.
+* The dummy row opens in every sense phase, and DSEL only keeps the
+* addressed row closed. The dummy's gate node has no spot to hold it, so
+* when closed it floated near VPUF, and a strong read on one line lifted it
+* through the inverted oxides past the top of the supply on the other
+* line's oxide. Both NMOS take WLEN, so the stack and edges match a row's.
 
 xwld_na      WLBD      wlen_buf  wld_s     VSS  sg13_lv_nmos w=0.15u l=0.13u
-xwld_nb      wld_s     dsel_buf  VSS       VSS  sg13_lv_nmos w=0.15u l=0.13u
+xwld_nb      wld_s     wlen_buf  VSS       VSS  sg13_lv_nmos w=0.15u l=0.13u
 xwld_pl      wld_p     VSS       VDD       VDD  sg13_lv_pmos w=0.15u l=4u
-xwld_pa      WLBD      dsel_buf  wld_p     VDD  sg13_lv_pmos w=0.15u l=0.13u
-xwld_pb      WLBD      wlen_buf  wld_p     VDD  sg13_lv_pmos w=0.15u l=0.13u
+xwld_pa      WLBD      wlen_buf  wld_p     VDD  sg13_lv_pmos w=0.15u l=0.13u
 
 .ends puf_wl_decoder

@@ -1013,6 +1013,14 @@ again from the configuration as it now stands.
      - 0.061
      - 0.024
 
+After the decoder began to open the dummy row in every sense phase (note
+8.2), wl_decoder and power_up ran again at the four crossings, in the same
+order (make crossings with those two benches, schematic, 2026-12-24).
+Every row was met. The decoder had no wrong output, its word lines rose in
+8.007, 7.628, 6.820 and 7.903 ns and fell in 0.228, 0.230, 0.185 and
+0.305 ns, power_up had no wrong read, and the lines started the first weak
+read 0.054, 0.072, 0.063 and 0.020 mV from rest.
+
 6 Start-up from power-up
 ========================
 
@@ -1444,7 +1452,59 @@ No kick of the word line is involved, and the short bench, whose weak reads
 move a line by a few millivolts, cannot show it.
 
 Every pattern cell has a spot that holds its gate node near its line, so
-only the dummy pair's gate floats high. The case is open: the column row
-oxide_headroom stands in signoff/pending with this figure, while the short
-bench's row is met. A fix must hold the closed dummy's gate node down
-without a fourth device in the cell.
+only the dummy pair's gate floats high. A fix must hold the closed dummy's
+gate node down without a fourth device in the cell. The first attempt,
+recorded with the CI run of commit 4f128ec, found none inside the cell.
+
+The second attempt moved the fix into the decoder. The dummy row now opens
+in every sense phase, and DSEL only keeps the addressed row closed, so a
+read of the dummy pair is still the dummy alone. While a strong cell moves
+its line, the dummy's gate node is held at VPUF through its own selector
+and cannot follow. It closes with DONE, after which the strong line only
+falls back to rest, and that pulls the floating node down, not up. The
+dummy driver keeps the stack and the series pull-up of a word-line
+driver, so its edges are those of a row, and the DSEL buffer is gone.
+The dummy adds one word line's switching to every pattern read.
+
+Table 16 compares the first pattern read, cell 0 with its 200 nA spot on
+BLB, and the whole run, before and after the change (signoff sim of
+column_read, schematic, 2026-12-24).
+
+.. list-table:: Table 16. Largest oxide bias in column_read with the dummy opened in every sense phase
+   :header-rows: 1
+
+   * - Run
+     - Read of cell 0 (V)
+     - Whole run (V)
+     - oxide_headroom_v (V)
+   * - ff_hot, dummy opened by DSEL only
+     - 1.3647
+     - 1.3647
+     - -0.0147
+   * - ff_hot, dummy opened in every sense phase
+     - 1.2999
+     - 1.3270
+     - 0.0230
+   * - tt, dummy opened in every sense phase
+     - 1.1438
+     - 1.1504
+     - 0.0796
+
+At ff_hot the largest bias of the run is now on the dummy's own oxides,
+388 ns after CLK falls in the third warm-up read, as its row closes at
+DONE. That is the word line's kick of note 8.1, which the short bench
+holds at 1.335 V, and no longer the lift by a strong line. The read times,
+bits and oxide bias of the weak reads did not move, and the energy at
+ff_hot rose from 0.959 to 0.970 pJ, the dummy line's switching. At tt the
+headroom rose from 0.0038 V (CI run of commit 4f128ec) to 0.0796 V, and the
+read energy from 0.537 to 0.547 pJ, against 0.6 pJ.
+
+wl_decoder now also checks that the dummy line falls in every cycle, alone
+in the two cycles with DSEL high. A stand-in decoder whose dummy opens only
+with DSEL, as the first decoder's did, counts one wrong output in each of
+the twelve cycles that address a row. The planted predecoder fault still
+gave 27 wrong outputs at tt (signoff sim of wl_decoder on a patched copy,
+schematic, 2026-12-24).
+
+The later stress generator must keep the dummy row closed while it
+stresses a row, since the dummy must never break down.

@@ -5,9 +5,11 @@ wisbit design review findings
 The architecture of the read column was reviewed before design work started,
 in three rounds. Each round worked concrete failing cases through the plan and
 the architecture was changed to remove them. Findings DR17 to DR24 came from
-a later reading of the first cut's netlists and waveforms, DR35 to DR42 from
-the review of the column transient and its work order, and DR25 to DR34
-from readings of the plan for the remaining work and of its work orders. The table below keeps the project's
+a later reading of the first cut's netlists and waveforms, DR25 to DR34
+from readings of the plan for the remaining work and of its work orders,
+DR35 to DR42 from the review of the column transient and its work order,
+and DR43 to DR53 from the review of the repaired column and of the plan for
+the model, the sequencer and the flow. The table below keeps the project's
 own record of each finding, the fix that the design carries, and the test or
 run that covers it. A finding whose test or run does not exist yet is marked
 open, and the missing part is listed in signoff/pending.
@@ -190,9 +192,11 @@ Table 1 lists the findings in the order in which they were raised.
        at or above zero by the project's rows oxide_headroom and
        sa_oxide_headroom; wl_decoder's decoder_rise holds the slower rise
        under 10 ns. The first cut's drivers gave -0.200 V on sa_read at
-       ff_hot. The column row is open at ff_hot, where a strong read lifts
-       the dummy's floating gate node (design notes, 8.2), and
-       signoff/pending lists it with its figure.
+       ff_hot. In the column a strong read also lifted the closed dummy's
+       floating gate node, -0.0147 V at ff_hot, so the decoder now opens
+       the dummy row in every sense phase; column_read then gave 0.0230 V
+       at ff_hot and 0.0796 V at tt (design notes, 8.2), and wl_decoder
+       checks that the dummy line falls in every cycle.
    * - DR21
      - minor
      - The line just read is 0.18 to 0.20 nA from rest at the next read.
@@ -353,6 +357,90 @@ Table 1 lists the findings in the order in which they were raised.
      - make start-ramp: every sample came up in its start state, the
        smallest split 15 mV on primed at ss_cold (design notes, 2.6). One
        ff_hot sample ran outside signoff after a time-out.
+   * - DR43
+     - serious
+     - The repairs raised the read energy at tt to 0.537 pJ, 10 % under
+       the limit before extraction adds capacitance to every switched net
+       of the drawn blocks.
+     - Before each layout key goes in, the energy of the extracted column
+       is read at tt, and once at a 3 ns step cap in every segment, and
+       standing power is cut first if the margin falls under 5 %.
+     - Open, with the drawing. read_energy at tt in every CI run holds the
+       schematic figure.
+   * - DR44
+     - serious
+     - A closed d_cosim loop of the sequencer and the column cannot be
+       segmented, and one unsegmented column transient rarely gets
+       through.
+     - The sequencer's outputs never depend on DOUT and DONE, so the loop
+       is opened: the RTL drives the segmented column, and DOUT and DONE
+       are played back into it.
+     - Open, with the model and the sequencer, which signoff/pending lists.
+   * - DR45
+     - serious
+     - TRIM passing straight through the sequencer leaves its output
+       unknown after reset and can change in a sense phase.
+     - TRIM is registered at the start of a key read, reset clears it, and
+       the warm-up reads follow every code change.
+     - Open, with the sequencer.
+   * - DR46
+     - serious
+     - A self-checking bench that reports with $error or $fatal is voided
+       by signoff, so a planted logic fault would count as not caught.
+     - Every bench counts failures as a figure, exits 0 and prints no line
+       that begins with Error or Fatal.
+     - Open, with the model and the sequencer.
+   * - DR47
+     - serious
+     - The plan's 210 core-minutes guard nothing, and CI's own 120-minute
+       stop has no guard.
+     - The binding budget is the whole CI within 80 minutes on 8 cores.
+       The aim of 30 minutes and the 210 core-minutes stay in
+       signoff/pending with their figures.
+     - Each closing note's wall time and bench-time sum; ci_cpu_time in
+       signoff/pending.
+   * - DR48
+     - moderate
+     - On a tester the first read after a trim step still sees the old
+       code, which the simulated procedure hides.
+     - The procedure discards the first read after every code step through
+       a settle call of its command prefix.
+     - Open, with the model and the sequencer.
+   * - DR49
+     - serious
+     - A DC fit of IB with the start latches in their power-up state reads
+       the start-up boost, about 27 nA a line.
+     - The fit's runs hold the start latches in their run state.
+     - Open, with the model.
+   * - DR50
+     - moderate
+     - The sequencer's sampling edge for DOUT and DONE was not fixed, and
+       one reading of it leaves the slowest race less margin.
+     - The first flip-flop samples 2.0 us after CLK falls, and the value
+       is taken two edges later.
+     - Open, with the sequencer.
+   * - DR51
+     - moderate
+     - A weak read that decides within 50 ns inverts column_read's oxide
+       window, and ngspice then returns 0 as the minimum.
+     - An inverted or empty window prints no figure and a line that says
+       why.
+     - Open, with the model and the sequencer.
+   * - DR52
+     - serious
+     - A segment that stops at the last step cap fails column_read with no
+       fault in the design.
+     - Such a segment is split at a boundary moved by at least 50 ns and
+       rerun at 3 ns.
+     - Open, with the drawing.
+   * - DR53
+     - serious
+     - Seconds measured on one machine do not carry to the next, so a CI
+       that took 48 minutes here can pass 80 minutes on another machine.
+     - Every bench prints its simulator's Newton iterations and accepted
+       time points, and the two largest benches are cut by 30 % in
+       iterations before the layout keys go in.
+     - Open, with the drawing.
 
 2 Recorded runs
 ===============

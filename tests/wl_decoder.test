@@ -93,6 +93,14 @@ test decoder-shared-row {two rows on one address} -body {
     dict get $figures wrong_outputs
 } -result 1
 
+# The dummy must fall in the twelve cycles that address a row as well, so
+# a dummy that opens only with DSEL fails one level check in each.
+
+test decoder-dummy-with-dsel {a dummy that opens only with DSEL is wrong} -body {
+    lassign [run_deck [standin_deck decoder_dummy_dsel {dummy_dsel 1}]] code figures
+    list $code [dict get $figures wrong_outputs]
+} -result {0 12}
+
 # ----------------------------------------------------------------------------
 # Missing input
 # ----------------------------------------------------------------------------

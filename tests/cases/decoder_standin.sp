@@ -7,9 +7,10 @@
 * cdrive. The enabled decode draws iactive from VDD, so one 100 ns enable
 * at 1.2 V takes 1.2 pJ at 10 uA. slow_row has three times the drive
 * resistance, stuck_row never falls, and follower also falls whenever
-* leader is addressed.
+* leader is addressed. The dummy falls in every enable, or, when
+* dummy_dsel is 1, only while DSEL is high, as the first decoder had it.
 .param rdrive=1k cdrive=1p iactive=10u
-.param slow_row=-1 stuck_row=-1 leader=-1 follower=-1
+.param slow_row=-1 stuck_row=-1 leader=-1 follower=-1 dummy_dsel=0
 
 .subckt puf_wl_decoder VDD VSS WLEN DSEL A0 A1 A2 A3 A4
 + WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7 WLB8 WLB9 WLB10 WLB11 WLB12 WLB13
@@ -20,7 +21,7 @@
 * Enables and address
 * ----------------------------------------------------------------------------
 ben    en     VSS    v = (v(WLEN) > 0.5*v(VDD)) * (v(DSEL) < 0.5*v(VDD))
-bdum   endum  VSS    v = (v(WLEN) > 0.5*v(VDD)) * (v(DSEL) > 0.5*v(VDD))
+bdum   endum  VSS    v = (v(WLEN) > 0.5*v(VDD)) * (1 - dummy_dsel * (v(DSEL) < 0.5*v(VDD)))
 baddr  addr   VSS    v = (v(A0) > 0.5*v(VDD)) + 2*(v(A1) > 0.5*v(VDD))
 +                      + 4*(v(A2) > 0.5*v(VDD)) + 8*(v(A3) > 0.5*v(VDD))
 +                      + 16*(v(A4) > 0.5*v(VDD))

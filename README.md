@@ -4,7 +4,7 @@ wisbit is a hard macro on IHP SG13G2 that reads a column of 32 soft-oxide-breakd
 
 ## 1 Block diagram
 
-The column holds five blocks. The sense amplifier times its own word line, and the trim DAC and the line bias take all their current from IREF. The trim DAC also holds the bias start-up path, which speeds VBN, VBP and the lines to rest after power-up and is released by the DONE of the second read. Its latches come up in their start state while the supply ramps with CLK high, so CLK starts only once VDD is within its range of 1.08 to 1.32 V (design notes, 2.6).
+The column holds five blocks. The sense amplifier times its own word line, and the trim DAC and the line bias take all their current from IREF. The decoder opens the dummy row in every sense phase, and DSEL keeps the addressed row closed, so that a read with DSEL high reads the dummy pair alone. The trim DAC also holds the bias start-up path, which speeds VBN, VBP and the lines to rest after power-up and is released by the DONE of the second read. Its latches come up in their start state while the supply ramps with CLK high, so CLK starts only once VDD is within its range of 1.08 to 1.32 V (design notes, 2.6).
 
 ```
           A[4:0] DSEL              CLK         TRIM[3:0]   IREF
@@ -49,7 +49,7 @@ Each column read takes the corner's worst supply phase from sa_read, and the col
 
 The project adds rows of its own. On the short bench at the worst of eight supply phases, the zero-difference race (sa_read.t0_ns) lasts 939 ns at tt and 1615 ns at ss_cold, its worst corner, against 2000 ns, DONE rises 0.123 to 0.319 ns after DOUT has settled, and DOUT never crosses VDD/2 again (sa_done_after_dout and sa_dout_crossings). VBN stands at most 0.0154 mV from its operating point as the second of two back-to-back reads starts, against 0.35 mV (sa_vbn_recovery; the first cut's sink gave 2.0 mV at tt). No unbroken oxide of the short bench rises above the top of the supply square wave, with 0.0153 V to spare at ff_hot (sa_oxide_headroom). The smallest trim step as the latch sees it (trim_transfer) is 0.468 nA at fs_cold, and no step is negative. The decoder selects every row with no wrong output; its word lines fall in at most 0.345 ns and rise in at most 9.25 ns, at ss_cold, against 10 ns.
 
-One row of the project's own is not met. In the column, the dummy cell's floating gate node follows BLB up during the read of a 200 nA cell on BLB, and at ff_hot its unbroken oxide on BL sees 1.365 V, 0.0147 V past the 1.35 V top of the square wave (oxide_headroom; design notes, 8.2). It stands in signoff/pending with that figure. At tt the same figure has 0.0038 V to spare.
+In that run the dummy cell's floating gate node followed BLB up during the read of a 200 nA cell on BLB, and at ff_hot its unbroken oxide on BL saw 1.365 V, 0.0147 V past the 1.35 V top of the square wave (oxide_headroom). The decoder now opens the dummy row in every sense phase, so its gate node is held at VPUF while a strong cell moves its line. column_read then gave an oxide headroom of 0.0230 V at ff_hot and 0.0796 V at tt, and a read energy of 0.547 pJ at tt (signoff sim, schematic, 2026-12-24; design notes, 8.2).
 
 The read energy at tt splits into 0.180 pJ of bias and 0.357 pJ of switching. By pin it is 0.447 pJ into VDD, 0.030 pJ into VPUF and 0.060 pJ into the IREF source. The local sink bias and the series word-line pull-up raised it from 0.475 pJ (design notes, 1.5 and 8.1).
 
@@ -57,7 +57,7 @@ That CI run took 48.2 minutes on 8 cores and 324 CPU minutes, tests included; th
 
 ## 3 Verification
 
-signoff runs column_read, power_up, sa_read, trim_transfer, read_noise and wl_decoder at every corner, weak_read at ss_cold and 70 C, and sa_offset at every corner over 40 fixed-seed mismatch samples. column_read reads the default pattern on the whole column from power-up, with four warm-up reads on the dummy row, the supply square wave and inputs through 1 kohm. weak_read does the same for the 2 nA cells of the stretch pattern at 70 C. sa_read reads the dummy pair on a short bench of the sense amplifier, precharge and trim DAC, with the balanced race and both weak reads at eight phases of the supply square wave (a command that repeats a run stopped by "timestep too small" at a finer step, design notes 3.17), trim_transfer reads all 16 trim codes on it as the latch sees them, and read_noise estimates the noise margin of the weakest read from .noise on it. sa_read also prints the largest bias on an unbroken oxide and how far VBN has moved as the second of two back-to-back races starts, and column_read prints the largest bias on any oxide of the column. wl_decoder walks every row of the decoder. power_up starts the whole column from a supply ramp with IREF starting at the same time, makes the four warm-up reads and then reads a 5 nA cell on BL and one on BLB, and prints the wrong or undecided reads and each line's distance from rest as the first weak read starts.
+signoff runs column_read, power_up, sa_read, trim_transfer, read_noise and wl_decoder at every corner, weak_read at ss_cold and 70 C, and sa_offset at every corner over 40 fixed-seed mismatch samples. column_read reads the default pattern on the whole column from power-up, with four warm-up reads on the dummy row, the supply square wave and inputs through 1 kohm. weak_read does the same for the 2 nA cells of the stretch pattern at 70 C. sa_read reads the dummy pair on a short bench of the sense amplifier, precharge and trim DAC, with the balanced race and both weak reads at eight phases of the supply square wave (a command that repeats a run stopped by "timestep too small" at a finer step, design notes 3.17), trim_transfer reads all 16 trim codes on it as the latch sees them, and read_noise estimates the noise margin of the weakest read from .noise on it. sa_read also prints the largest bias on an unbroken oxide and how far VBN has moved as the second of two back-to-back races starts, and column_read prints the largest bias on any oxide of the column. wl_decoder walks every row of the decoder and checks that the dummy line falls in every cycle. power_up starts the whole column from a supply ramp with IREF starting at the same time, makes the four warm-up reads and then reads a 5 nA cell on BL and one on BLB, and prints the wrong or undecided reads and each line's distance from rest as the first weak read starts.
 
 column_read, weak_read and power_up run their transients in segments of one read (benches/segments.tcl), because the kit's compiled MOS model can return a NaN at a Newton iterate during a latch snap and so end a long transient at a point that depends on its time grid alone (design notes, 3.20). Each segment is its own ngspice run. It starts from every node voltage at the end of the one before, held through the operating point, and the bench checks that its first point equals that state. Every source of the stimulus (benches/column_stimulus.tcl) continues across a boundary with the same phase, and each boundary sits in precharge, about 100 ns before CLK falls and clear of every edge of CLK, the address lines and the supply square wave. A segment that stops with "timestep too small" is run again from the same state on a finer step cap, the bench prints the number of such reruns as segment_reruns, and a third stop of one segment fails the bench. Each segment's own ngspice log stays in the run folder.
 
