@@ -175,4 +175,5 @@ proc column::run {title settings body sources boundaries caps measure patterns} 
 proc column::report {result} {
     puts "segments = [llength [dict get $result segments]]"
     puts "segment_reruns = [dict get $result reruns]"
+    spice::print_counts [dict get $result counts]
 }

@@ -219,6 +219,18 @@ if {[info exists restFirst]} {
 }
 
 # ----------------------------------------------------------------------------
+# Simulator counts
+# ----------------------------------------------------------------------------
+# Every read runs in the one circuit loaded at the start, and ngspice 45
+# adds each tran to its counters through destroy all and delete all, with
+# no reset in between. One rusage after the last read therefore holds the
+# whole session, the stopped transients that were retried included.
+
+step "simulator counts" {
+    set counts [spice::counts [session::send $session {{rusage totiter accept}}]]
+}
+
+# ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
 
@@ -228,5 +240,8 @@ session::quit $session
 
 dict for {name value} $figures {
     puts "$name = $value"
+}
+if {[info exists counts]} {
+    spice::print_counts $counts
 }
 exit [expr {$failed ? 1 : 0}]

@@ -390,5 +390,8 @@ else
   echo "line_step_mv = $&dvmv"
   echo "line_tau_ns = $&tau"
 end
+
+* Simulator counts, for sa_read.tcl
+rusage totiter accept
 .endc
 .end

@@ -74,3 +74,4 @@ foreach line [split $output \n] {
 }
 puts "step_cap_ns = [expr {[string map {n {}} $cap] * 1.0}]"
 puts "retries = $retries"
+spice::print_counts [dict get $run counts]

@@ -265,7 +265,7 @@ proc segments::deck {setup index ts te state cap} {
     lappend lines "" ".save all" ".control" "set num_threads=1"
     lappend lines "tran [dict get $setup step] [number [expr {$te - $ts}]] 0 $cap$uic"
     lappend lines [{*}[dict get $setup measure] $index $ts $te]
-    lappend lines "write $raw" ".endc" ".end"
+    lappend lines "rusage totiter accept" "write $raw" ".endc" ".end"
     set channel [open $stem.sp w]
     puts $channel [join $lines \n]
     close $channel
@@ -280,7 +280,8 @@ proc segments::deck {setup index ts te state cap} {
 # from 0 to the run's stop), step, caps, margin, rundir and measure, a
 # command called with the segment's index, start and end that returns the
 # control lines measuring it in the segment's own time. Returns the
-# segments' results and the number of reruns.
+# segments' results, the number of reruns and the simulator counts of every
+# run, the stopped ones included.
 
 proc segments::run {setup} {
     set netlistText [spice_text [dict get $setup netlist]]
@@ -296,6 +297,7 @@ proc segments::run {setup} {
     set tolerance 1e-6
     set state [dict create]
     set reruns 0
+    set counts [dict create newton_iterations 0 accepted_points 0]
     set results {}
     for {set index 0} {$index < [llength $boundaries] - 1} {incr index} {
         set ts [lindex $boundaries $index]
@@ -304,6 +306,7 @@ proc segments::run {setup} {
             [list [namespace current]::deck $setup $index $ts $te $state] \
             [dict get $setup caps]]
         incr reruns [dict get $result reruns]
+        set counts [spice::add_counts $counts [dict get $result counts]]
         set raw [file rootname [dict get $result log]].raw
         set rows [read_raw $raw]
         file delete -force $raw
@@ -322,10 +325,11 @@ proc segments::run {setup} {
         set state [dict get $rows last]
         lappend results [dict create index $index start $ts end $te \
             cap [dict get $result cap] reruns [dict get $result reruns] \
+            counts [dict get $result counts] \
             figures [spice::figures [dict get $result output]] \
             output [dict get $result output]]
     }
-    return [dict create segments $results reruns $reruns]
+    return [dict create segments $results reruns $reruns counts $counts]
 }
 
 proc segments::spice_text {path} {

@@ -56,10 +56,17 @@ proc spice::simulator {} {
 # that stops is written again by makeDeck at the next step cap and rerun.
 # makeDeck is called with the cap and returns the deck and log paths. The
 # run's whole output stays in its log. Returns the cap that ran through, the
-# number of reruns and the log's text.
+# number of reruns, the log's text and the simulator counts of every run,
+# the stopped ones included.
+#
+# After a stopped transient ngspice 45 goes on with the rest of the control
+# block in batch mode, so a stopped run prints its rusage lines as well and
+# its counts are taken from them. A stopped run that printed none is not
+# taken as zero, and the bench fails.
 
 proc spice::run_through {makeDeck caps} {
     set reruns 0
+    set counts [dict create newton_iterations 0 accepted_points 0]
     foreach cap $caps {
         lassign [{*}$makeDeck $cap] deck log
         set status [catch {exec {*}[simulator] -b $deck >& $log} message]
@@ -69,14 +76,20 @@ proc spice::run_through {makeDeck caps} {
         set channel [open $log]
         set output [read $channel]
         close $channel
-        if {[regexp -nocase {timestep too small} $output]} {
+        set stopped [regexp -nocase {timestep too small} $output]
+        if {$status && !$stopped} {
+            error "ngspice failed on $deck: $message, see $log" {} {SPICE FAILED}
+        }
+        if {[catch {counts $output} found options]} {
+            error "$found, see $log" {} [dict get $options -errorcode]
+        }
+        set counts [add_counts $counts $found]
+        if {$stopped} {
             incr reruns
             continue
         }
-        if {$status} {
-            error "ngspice failed on $deck: $message, see $log" {} {SPICE FAILED}
-        }
-        return [dict create cap $cap reruns $reruns output $output log $log]
+        return [dict create cap $cap reruns $reruns output $output log $log \
+            counts $counts]
     }
     error "every run stopped with timestep too small (caps $caps), see $log" \
         {} {SPICE STOPPED}
@@ -92,4 +105,47 @@ proc spice::figures {output} {
         }
     }
     return $figures
+}
+
+# ----------------------------------------------------------------------------
+# Simulator counts
+# ----------------------------------------------------------------------------
+# "rusage totiter accept" prints the Newton iterations and accepted time
+# points of the loaded circuit. In ngspice 45 both add up over every op and
+# tran of the circuit, destroy all and delete all included, and only reset
+# sets them back to zero. No command bench resets its circuit, so the last
+# pair that a run prints is its total. A missing line or a value that is not
+# a count fails the run.
+
+proc spice::counts {output} {
+    set counts [dict create]
+    foreach {name label} {
+        newton_iterations {Total iterations}
+        accepted_points   {Accepted timepoints}
+    } {
+        set lines [regexp -all -inline -line "^\\s*$label\\s*=(.*)\$" $output]
+        if {![llength $lines]} {
+            error "no '$label' line in the ngspice output" {} {SPICE COUNTS MISSING}
+        }
+        foreach {line value} $lines {
+            set value [string trim $value]
+            if {![string is digit -strict $value]} {
+                error "'$label' is not a count: '$value'" {} {SPICE COUNTS GARBLED}
+            }
+        }
+        dict set counts $name [scan $value %lld]
+    }
+    return $counts
+}
+
+proc spice::add_counts {total counts} {
+    foreach name {newton_iterations accepted_points} {
+        dict incr total $name [dict get $counts $name]
+    }
+    return $total
+}
+
+proc spice::print_counts {counts} {
+    puts "newton_iterations = [dict get $counts newton_iterations]"
+    puts "accepted_points = [dict get $counts accepted_points]"
 }

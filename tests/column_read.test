@@ -101,14 +101,18 @@ test column-read-no-pattern {a missing pattern file gives no figures} -body {
 # Reruns
 # ----------------------------------------------------------------------------
 
+# The simulator counts cover every segment log, the two stopped runs included.
 test column-read-rerun {a stopped segment is rerun and counted} -body {
     set simulator "[info nameofexecutable] [file join $root tests cases stopping_simulator.tcl]"
     lassign [standin_run rerun {} tests/cases/pattern_default.sp \
         [dict create WISBIT_SIMULATOR $simulator WISBIT_STOP {segment_05_10n.sp segment_05_3n.sp}]] \
         code figures
+    set logs [log_counts [file join [temporaryDirectory] rerun] segment_*.log]
     list $code [dict get $figures segment_reruns] [dict get $figures bits_wrong] \
-        [near [dict get $figures weak_read_time_bl_ns] 400 3]
-} -result {0 2 2 1}
+        [near [dict get $figures weak_read_time_bl_ns] 400 3] \
+        [expr {[dict get $figures newton_iterations] == [dict get $logs newton_iterations]}] \
+        [expr {[dict get $figures accepted_points] == [dict get $logs accepted_points]}]
+} -result {0 2 2 1 1 1}
 
 test column-read-stopped {three stops of one segment fail the bench} -body {
     set simulator "[info nameofexecutable] [file join $root tests cases stopping_simulator.tcl]"

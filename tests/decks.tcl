@@ -171,3 +171,27 @@ proc run_command {bench dir {variables {}}} {
 proc near {value expected tolerance} {
     return [expr {abs($value - $expected) <= $tolerance}]
 }
+
+# ----------------------------------------------------------------------------
+# Simulator counts
+# ----------------------------------------------------------------------------
+
+# rusage lines of the logs in a run folder, added up
+proc log_counts {dir patterns} {
+    set iterations 0
+    set points 0
+    foreach path [glob -directory $dir {*}$patterns] {
+        set channel [open $path]
+        set text [read $channel]
+        close $channel
+        if {![regexp -line {^Total iterations = (\d+)$} $text -> found]} {
+            error "no iterations in $path"
+        }
+        incr iterations $found
+        if {![regexp -line {^Accepted timepoints = (\d+)$} $text -> found]} {
+            error "no accepted points in $path"
+        }
+        incr points $found
+    }
+    return [list newton_iterations $iterations accepted_points $points]
+}

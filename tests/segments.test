@@ -185,6 +185,59 @@ test segments-2.3 {a third stop of one segment fails the run} -setup {
 } -result {1 {SPICE STOPPED}}
 
 # ----------------------------------------------------------------------------
+# Simulator counts
+# ----------------------------------------------------------------------------
+# The stand-in prints 1000 iterations and 100 accepted points for a stopped
+# run unless WISBIT_STOP_COUNTS says otherwise.
+
+proc segment_counts {result} {
+    set total {}
+    foreach segment [dict get $result segments] {
+        set total [spice::add_counts $total [dict get $segment counts]]
+    }
+    return $total
+}
+
+test segments-3.1 {the counts add up over the segments} -body {
+    set result [segments::run [setup counted]]
+    set counts [dict get $result counts]
+    list [expr {$counts eq [log_counts [file join [temporaryDirectory] counted] *.log]}] \
+        [expr {$counts eq [segment_counts $result]}] \
+        [expr {[dict get $counts newton_iterations] > [dict get $counts accepted_points]}] \
+        [expr {[dict get $counts accepted_points] > 0}]
+} -result {1 1 1 1}
+
+test segments-3.2 {the counts of a segmented run include a rerun} -setup {
+    set env(WISBIT_SIMULATOR) $simulator
+    set env(WISBIT_STOP) {segment_01_10n.sp}
+} -body {
+    set result [segments::run [setup counted_rerun]]
+    set dir [file join [temporaryDirectory] counted_rerun]
+    set through [log_counts $dir {segment_0[02]_10n.log segment_01_3n.log}]
+    set counts [dict get $result counts]
+    set second [lindex [dict get $result segments] 1]
+    list [expr {$counts eq [log_counts $dir *.log]}] \
+        [expr {[dict get $counts newton_iterations] - [dict get $through newton_iterations]}] \
+        [expr {[dict get $counts accepted_points] - [dict get $through accepted_points]}] \
+        [expr {[dict get $second counts] eq [spice::add_counts \
+            {newton_iterations 1000 accepted_points 100} \
+            [log_counts $dir segment_01_3n.log]]}]
+} -cleanup {
+    unset env(WISBIT_SIMULATOR) env(WISBIT_STOP)
+} -result {1 1000 100 1}
+
+test segments-3.3 {a stopped run that prints no counts fails} -setup {
+    set env(WISBIT_SIMULATOR) $simulator
+    set env(WISBIT_STOP) {segment_01_10n.sp}
+    set env(WISBIT_STOP_COUNTS) {}
+} -body {
+    list [catch {segments::run [setup uncounted]} message options] \
+        [dict get $options -errorcode] [regexp {segment_01_10n\.log} $message]
+} -cleanup {
+    unset env(WISBIT_SIMULATOR) env(WISBIT_STOP) env(WISBIT_STOP_COUNTS)
+} -result {1 {SPICE COUNTS MISSING} 1}
+
+# ----------------------------------------------------------------------------
 # Source continuation
 # ----------------------------------------------------------------------------
 

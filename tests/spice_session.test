@@ -181,6 +181,46 @@ test session-2.3 {ngspice that quits mid-session fails} -body {
 } -result {SESSION EOF}
 
 # ----------------------------------------------------------------------------
+# Simulator counts of a session
+# ----------------------------------------------------------------------------
+# The same read twice runs the same transient, so it costs the same counts.
+# destroy all and delete all before each read leave the counts as they are.
+
+source [file join $root benches spice_run.tcl]
+
+proc session_counts {session} {
+    spice::counts [session::send $session {{rusage totiter accept}}]
+}
+
+test session-3.1 {the counts add up over the reads of a session} -body {
+    set session [session::start [write_deck counted.sp $standin] \
+        [file join $scratch counted.err] "" $scratch]
+    set start [session_counts $session]
+    session::read_sense $session [standin_setting -1.4e-9]
+    set first [session_counts $session]
+    session::read_sense $session [standin_setting -1.4e-9]
+    set second [session_counts $session]
+    session::quit $session
+    list $start [expr {[dict get $first accepted_points] > 0}] \
+        [expr {$second eq [spice::add_counts $first $first]}]
+} -result {{newton_iterations 0 accepted_points 0} 1 1}
+
+# Each failed read is three stopped transients.
+test session-3.2 {transients that stopped are counted} -body {
+    set core [standin_variant failing_counted.sp "cx x 0 1p" \
+        "cx x 0 1p\nbfail x 0 i = 1e3*u(v(x))*(1 - u(v(x) - 1e-3))"]
+    set session [session::start [write_deck failing_counted_deck.sp $core] \
+        [file join $scratch failing_counted.err] "" $scratch]
+    catch {session::read_sense $session [standin_setting 0]}
+    set first [session_counts $session]
+    catch {session::read_sense $session [standin_setting 0]}
+    set second [session_counts $session]
+    session::quit $session
+    list [expr {[dict get $first newton_iterations] > 0}] \
+        [expr {$second eq [spice::add_counts $first $first]}]
+} -result {1 1}
+
+# ----------------------------------------------------------------------------
 # sa_offset end to end on the stand-in
 # ----------------------------------------------------------------------------
 # The corner is 0 C and 1.08 V. The stand-in offset of 1.33 nA at 27 C and
@@ -260,12 +300,26 @@ test bench-1.5 {typical corner reuses the trim reads at itest 0 only} -body {
         [dict get $figures mismatch_kept] [dict get $figures reads]
 } -result {0 -3 1 1 1 13}
 
+# The counts are those of the session's last rusage, in its transcript.
+test bench-1.6 {the session's counts are printed} -body {
+    set run [run_bench counted $standin]
+    set figures [dict get $run figures]
+    set channel [open [file join $scratch counted sa_offset.out]]
+    set transcript [read $channel]
+    close $channel
+    set counts [spice::counts $transcript]
+    list [dict get $run status] \
+        [expr {[dict get $figures newton_iterations] == [dict get $counts newton_iterations]}] \
+        [expr {[dict get $figures accepted_points] == [dict get $counts accepted_points]}] \
+        [expr {[dict get $figures accepted_points] > [dict get $figures reads]}]
+} -result {0 1 1 1}
+
 test bench-2.1 {stuck amplifier fails with no offset figures} -body {
     set core [standin_variant stuck.sp ".param sa_stuck=0" ".param sa_stuck=1"]
     set run [run_bench stuck $core]
     set figures [dict get $run figures]
     list [dict get $run status] [lsort [dict keys $figures]]
-} -result {1 {reads retries}}
+} -result {1 {accepted_points newton_iterations reads retries}}
 
 test bench-2.2 {header with no seed fails} -body {
     dict get [run_bench noseed $standin 0 1.08 "* no seed"] status
