@@ -195,3 +195,70 @@ proc log_counts {dir patterns} {
     }
     return [list newton_iterations $iterations accepted_points $points]
 }
+
+# ngspice's own rusage lines are added to a deck's run.sp before every reset
+# and before .endc. Each reset sets the counts back to zero, so these lines
+# added up are the totals that the deck must print.
+proc add_rusage {dir} {
+    set path [file join $dir run.sp]
+    set in [open $path]
+    set lines [split [read $in] \n]
+    close $in
+    set out [open $path w]
+    foreach line $lines {
+        if {[regexp {^\s*(reset|\.endc)\s*$} $line]} {
+            puts $out "rusage totiter accept"
+        }
+        puts $out $line
+    }
+    close $out
+    return $dir
+}
+
+proc rusage_totals {output} {
+    set totals [dict create newton_iterations 0 accepted_points 0 pairs 0]
+    foreach {- value} [regexp -all -inline -line {^Total iterations = (\d+)$} $output] {
+        dict incr totals newton_iterations $value
+        dict incr totals pairs
+    }
+    foreach {- value} [regexp -all -inline -line {^Accepted timepoints = (\d+)$} $output] {
+        dict incr totals accepted_points $value
+    }
+    return $totals
+}
+
+# The deck's counts against the added rusage lines, and the number of them
+proc counts_check {figures output} {
+    set totals [rusage_totals $output]
+    set checks {}
+    foreach name {newton_iterations accepted_points} {
+        lappend checks [expr {[dict exists $figures $name]
+            && [dict get $figures $name] == [dict get $totals $name]}]
+    }
+    lappend checks [dict get $totals pairs]
+    return $checks
+}
+
+# Accepted time points of every transient, from ngspice's row counts
+proc transient_rows {output} {
+    set rows 0
+    foreach {- count} [regexp -all -inline -line {^No\. of Data Rows : (\d+)$} $output] {
+        incr rows $count
+    }
+    return $rows
+}
+
+# run.sp with one line replaced, which must be there
+proc edit_deck {dir from to} {
+    set path [file join $dir run.sp]
+    set in [open $path]
+    set text [read $in]
+    close $in
+    if {[string first $from $text] < 0} {
+        error "no '$from' in $path"
+    }
+    set out [open $path w]
+    puts -nonewline $out [string map [list $from $to] $text]
+    close $out
+    return $dir
+}

@@ -260,4 +260,16 @@ test read-noise-no-detector-op {the race-state check fails without xsa.en} -body
         [dict exists $figures weak_cell_na]
 } -result {1 1 0 0}
 
+# ----------------------------------------------------------------------------
+# Simulator counts
+# ----------------------------------------------------------------------------
+# The deck resets its circuit in the search for 5 nA, before the race and
+# before the noise, so ngspice's rusage is read at least four times.
+
+test read-noise-counts {the counts add up over every reset} -body {
+    lassign [run_deck [add_rusage [noise_deck counted {}]]] code figures output
+    lassign [counts_check $figures $output] iterations points pairs
+    list $code $iterations $points [expr {$pairs >= 4}]
+} -result {0 1 1 1}
+
 cleanupTests

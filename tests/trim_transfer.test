@@ -136,4 +136,24 @@ test trim-transfer-no-core {a missing sa_core gives no figures} -body {
         [dict exists $figures trim_look_ns] [no_trim_figures $figures]
 } -result {1 0 1}
 
+# ----------------------------------------------------------------------------
+# Simulator counts
+# ----------------------------------------------------------------------------
+# The deck runs transients only, and ngspice prints a row for every accepted
+# time point, so its accepted points are also the rows of its transients.
+
+test trim-transfer-counts {the counts are ngspice's own over every transient} -body {
+    lassign [run_deck [add_rusage [standin_deck counted {}]]] code figures output
+    list $code {*}[counts_check $figures $output] \
+        [expr {[dict get $figures accepted_points] == [transient_rows $output]}]
+} -result {0 1 1 1 1}
+
+test trim-transfer-no-counts {counts that do not read back fail} -body {
+    set dir [edit_deck [standin_deck uncounted {}] "alias Total let" "alias Total echo"]
+    lassign [run_deck $dir] code figures output
+    list [expr {$code != 0}] \
+        [regexp -line {^error: rusage gave no simulator counts$} $output] \
+        [dict exists $figures newton_iterations] [dict exists $figures accepted_points]
+} -result {1 1 0 0}
+
 cleanupTests

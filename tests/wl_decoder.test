@@ -112,4 +112,15 @@ test decoder-missing-output {a stand-in without the dummy line gives no figure} 
     list [expr {$code != 0}] [dict exists $figures wrong_outputs]
 } -result {1 0}
 
+# ----------------------------------------------------------------------------
+# Simulator counts
+# ----------------------------------------------------------------------------
+# ngspice prints a row for every accepted time point of the one transient.
+
+test decoder-counts {the counts are ngspice's own over the transient} -body {
+    lassign [run_deck [add_rusage [standin_deck decoder_counted {}]]] code figures output
+    list $code {*}[counts_check $figures $output] \
+        [expr {[dict get $figures accepted_points] == [transient_rows $output]}]
+} -result {0 1 1 1 1}
+
 cleanupTests
