@@ -1330,6 +1330,76 @@ again the plan's 210 core-minutes and the wall time is over the 40-minute
 limit. The pending rows ci_cpu_time, column_read_time and sa_offset_time
 carry these figures.
 
+7.5 Simulator counts
+--------------------
+
+Run times differ between machines, so the simulation budgets are held in
+counts, which are the same for a commit on any machine. Every bench prints
+newton_iterations and accepted_points, the "Total iterations" and
+"Accepted timepoints" of ``rusage totiter accept``, added up over all of
+its ngspice runs. The command benches read them with spice::counts
+(benches/spice_run.tcl), and a missing or garbled count fails the bench.
+The counts have no limit rows.
+
+The benches rely on the following behaviour of ngspice 45, found on small
+decks:
+
+- Both counts of a circuit add up over every analysis, and destroy all and
+  delete all leave them as they are. Only reset sets them back to zero.
+  sa_offset therefore reads them once after the last read of its session,
+  and read_noise adds them up before each of its resets.
+- After a transient stops with "timestep too small", batch mode goes on
+  with the rest of the control block, so a stopped segment or sa_read run
+  still prints its counts and they are added to the bench's. A stopped run
+  that prints none fails the bench.
+- No variable of the control language holds the counts. A plain deck
+  writes the rusage lines to a file whose name holds .spiceinit and
+  sources it, which runs the lines as commands instead of loading a
+  circuit, with the aliases Total and Accepted set to let. Saving the
+  special vectors @totiter and @accept works as well, because the output
+  routine looks these names up among the same statistics, but it needs a
+  .save line outside the control block.
+- echo prints a vector to six significant digits, so a plain deck stops at
+  a count of a million or more instead of printing it rounded.
+
+Table 16 gives the counts at tt. Each bench ran in its own signoff sim on
+the benches of commit 366167f (schematic, 2026-12-24), sa_read and power_up
+at the same time, and other simulations shared the machine in every run.
+The wall times are those of signoff sim. Neither sa_read nor power_up
+stopped a run.
+
+.. list-table:: Table 16. Simulator counts at tt
+   :header-rows: 1
+
+   * - Bench
+     - newton_iterations
+     - accepted_points
+     - Wall time (s)
+   * - sa_read
+     - 209574
+     - 50700
+     - 509
+   * - power_up
+     - 56736
+     - 12938
+     - 403
+   * - trim_transfer
+     - 36326
+     - 10842
+     - 79
+   * - wl_decoder
+     - 30268
+     - 8919
+     - 93
+   * - read_noise
+     - 10166
+     - 1838
+     - 33
+
+column_read and weak_read were not run for this table because of their
+run times (Table 15). Nor was sa_offset, since signoff sim takes no single
+mismatch sample, and the stand-in tests cover the counts of its session.
+
 8 Word line
 ===========
 

@@ -63,6 +63,8 @@ column_read, weak_read and power_up run their transients in segments of one read
 
 sa_offset is the production trim procedure (lib/trim.tcl) on the short bench, one ngspice process a mismatch sample. The procedure reads the amplifier through a command and holds no simulator code, so the same file serves a tester; the bench's ngspice session is benches/spice_session.tcl. It reads the dummy pair at 27 C and 1.2 V from code 0 and steps the code outward until the reading changes, keeps that code, then finds the toggle point of a static test current at the corner by bisection to 0.1 nA, at code 0 and at the kept code. It prints the code, the trim step seen at the latch, the read count and whether the sample kept its mismatch draw across the corner change.
 
+Every bench prints what its simulation cost as two counts, newton_iterations and accepted_points, from ngspice's `rusage totiter accept`, added up over all of its ngspice runs with the stopped runs and their reruns included. A count is the same for a commit on any machine, where a run time is not. A missing or garbled count fails the bench, and the counts have no limit rows (design notes, 7.5).
+
 A planted circuit fault, a low predecoder gate of the word-line decoder on the wrong address line, must fail the decoder's row decoder_select in every run. wl_decoder counts an addressed line that never falls as a wrong output and still prints wrong_outputs.
 
 The project's own tests run the measurements of column_read, power_up, weak_read, sa_read, trim_transfer and read_noise on behavioural stand-ins with known answers, and the trim procedure on a stand-in amplifier with a known offset. They also check that a read without DONE, a race that never ends, a missing input and a silent noise source give no passing figure.
