@@ -52,17 +52,7 @@ btemp   tcelsius 0      v=temper
 .control
 echo "read_noise: the margin is an estimate from .noise in the race, since ngspice has no periodic noise analysis"
 
-* ----------------------------------------------------------------------------
-* Simulator counts
-* ----------------------------------------------------------------------------
-* rusage prints its counts as "Total iterations = N" and "Accepted
-* timepoints = N". Under the two aliases these lines read back as lets, and
-* a file whose name holds .spiceinit is sourced as commands, not as a
-* circuit. Every reset sets the counts back to zero, so they are added up
-* before each reset and once at the end. A count that does not read back
-* stays at -1e9 and turns the total negative, which stops the bench.
-alias Total let
-alias Accepted let
+* Simulator counts, added up before every reset
 let counted_iterations = 0
 let counted_points = 0
 
@@ -76,13 +66,7 @@ let i600 = iweak
 let icell = 0
 let pass = 0
 while pass lt 8
-  * simulator counts since the last reset
-  let iterations = -1e9
-  let timepoints = -1e9
-  rusage totiter accept > rusage.spiceinit
-  source rusage.spiceinit
-  let counted_iterations = counted_iterations + iterations
-  let counted_points = counted_points + timepoints
+  source benches/sim_counts.ngscript
   alterparam spot_bl = $&i600
   reset
   alter @vclk[pulse] = [ 0 0 0 0.5n 0.5n 2.2u 10u ]
@@ -119,13 +103,7 @@ end
 * ----------------------------------------------------------------------------
 * Race
 * ----------------------------------------------------------------------------
-* simulator counts since the last reset
-let iterations = -1e9
-let timepoints = -1e9
-rusage totiter accept > rusage.spiceinit
-source rusage.spiceinit
-let counted_iterations = counted_iterations + iterations
-let counted_points = counted_points + timepoints
+source benches/sim_counts.ngscript
 alterparam spot_bl = $&i600
 alterparam rhold = 1e15
 reset
@@ -175,13 +153,7 @@ let drop_r = {$tranplot}.vdd_mid - vr_mid
 * ----------------------------------------------------------------------------
 * Noise at mid-race
 * ----------------------------------------------------------------------------
-* simulator counts since the last reset
-let iterations = -1e9
-let timepoints = -1e9
-rusage totiter accept > rusage.spiceinit
-source rusage.spiceinit
-let counted_iterations = counted_iterations + iterations
-let counted_points = counted_points + timepoints
+source benches/sim_counts.ngscript
 alterparam spot_bl = $&i600
 alterparam rhold = 1m
 alterparam hold_vl = $&vl_mid
@@ -300,24 +272,8 @@ echo "margin_sigma = $&margin_sigma"
 echo "rppd_kohm = $&rcheck_kohm"
 echo "rppd_noise_ratio = $&resistor_ratio"
 
-* simulator counts since the last reset, and the totals
-let iterations = -1e9
-let timepoints = -1e9
-rusage totiter accept > rusage.spiceinit
-source rusage.spiceinit
-let counted_iterations = counted_iterations + iterations
-let counted_points = counted_points + timepoints
-if counted_iterations lt 0 or counted_points lt 0
-  echo "error: rusage gave no simulator counts"
-  quit 1
-end
-* echo keeps six digits, so a count of a million or more stops the bench
-* instead of printing rounded.
-if counted_iterations ge 1e6 or counted_points ge 1e6
-  echo "error: a simulator count of a million or more cannot be echoed exactly"
-  quit 1
-end
-echo "newton_iterations = $&counted_iterations"
-echo "accepted_points = $&counted_points"
+* Simulator counts
+source benches/sim_counts.ngscript
+source benches/sim_counts_total.ngscript
 .endc
 .end

@@ -159,27 +159,9 @@ echo "trim_span_na = $&span"
 * ----------------------------------------------------------------------------
 * Simulator counts
 * ----------------------------------------------------------------------------
-* rusage prints its counts as "Total iterations = N" and "Accepted
-* timepoints = N". Under the two aliases these lines read back as lets, and
-* a file whose name holds .spiceinit is sourced as commands, not as a
-* circuit. Every tran above ran in the one circuit with no reset, so the
-* counts cover all of them. echo keeps six digits, so a count of a million
-* or more stops the bench instead of printing rounded.
-alias Total let
-alias Accepted let
-let iterations = -1
-let timepoints = -1
-rusage totiter accept > rusage.spiceinit
-source rusage.spiceinit
-if iterations lt 0 or timepoints lt 0
-  echo "error: rusage gave no simulator counts"
-  quit 1
-end
-if iterations ge 1e6 or timepoints ge 1e6
-  echo "error: a simulator count of a million or more cannot be echoed exactly"
-  quit 1
-end
-echo "newton_iterations = $&iterations"
-echo "accepted_points = $&timepoints"
+let counted_iterations = 0
+let counted_points = 0
+source benches/sim_counts.ngscript
+source benches/sim_counts_total.ngscript
 .endc
 .end

@@ -1361,9 +1361,12 @@ decks:
   still prints its counts and they are added to the bench's. A stopped run
   that prints none fails the bench.
 - No variable of the control language holds the counts. A plain deck
-  writes the rusage lines to a file whose name holds .spiceinit and
-  sources it, which runs the lines as commands instead of loading a
-  circuit, with the aliases Total and Accepted set to let. Saving the
+  sources benches/sim_counts.ngscript before every reset and at the end.
+  It writes the rusage lines to a file whose name holds .spiceinit and
+  sources that, which runs the lines as commands instead of loading a
+  circuit, with the aliases Total and Accepted set to let. The deck then
+  sources benches/sim_counts_total.ngscript, which checks and prints the
+  totals. Saving the
   special vectors @totiter and @accept works as well, because the output
   routine looks these names up among the same statistics, but it needs a
   .save line outside the control block.
@@ -1403,6 +1406,11 @@ stopped a run.
      - 10166
      - 1838
      - 33
+
+wl_decoder gave 32296 and 9207 once the decoder opened the dummy row in
+every cycle (note 8.2), and trim_transfer and read_noise gave the same
+counts after the plain decks moved to the shared scripts (signoff sim,
+schematic, 2026-12-24).
 
 column_read and weak_read were not run for this table because of their
 run times (Table 15). Nor was sa_offset, since signoff sim takes no single
@@ -1536,11 +1544,11 @@ dummy driver keeps the stack and the series pull-up of a word-line
 driver, so its edges are those of a row, and the DSEL buffer is gone.
 The dummy adds one word line's switching to every pattern read.
 
-Table 16 compares the first pattern read, cell 0 with its 200 nA spot on
+Table 17 compares the first pattern read, cell 0 with its 200 nA spot on
 BLB, and the whole run, before and after the change (signoff sim of
 column_read, schematic, 2026-12-24).
 
-.. list-table:: Table 16. Largest oxide bias in column_read with the dummy opened in every sense phase
+.. list-table:: Table 17. Largest oxide bias in column_read with the dummy opened in every sense phase
    :header-rows: 1
 
    * - Run

@@ -44,8 +44,8 @@ proc write_deck {dir lines header {kit 0}} {
     return $dir
 }
 
-# A bench's lines with its includes made absolute. replace maps an include's
-# path to the text that stands in its place.
+# A bench's lines with its includes and sourced scripts made absolute.
+# replace maps an include's path to the text that stands in its place.
 proc bench_lines {bench replace} {
     global root
     set lines {}
@@ -56,6 +56,8 @@ proc bench_lines {bench replace} {
             } else {
                 set line ".include [file join $root $path]"
             }
+        } elseif {[regexp {^(\s*)source (benches/\S+)$} $line -> indent path]} {
+            set line "${indent}source [file join $root $path]"
         }
         lappend lines $line
     }

@@ -149,7 +149,14 @@ test trim-transfer-counts {the counts are ngspice's own over every transient} -b
 } -result {0 1 1 1 1}
 
 test trim-transfer-no-counts {counts that do not read back fail} -body {
-    set dir [edit_deck [standin_deck uncounted {}] "alias Total let" "alias Total echo"]
+    global root
+    set dir [standin_deck uncounted {}]
+    set script [file join $dir sim_counts.ngscript]
+    set out [open $script w]
+    puts $out [string map {"alias Total let" "alias Total echo"} \
+        [project_text benches/sim_counts.ngscript]]
+    close $out
+    edit_deck $dir "source [file join $root benches sim_counts.ngscript]" "source $script"
     lassign [run_deck $dir] code figures output
     list [expr {$code != 0}] \
         [regexp -line {^error: rusage gave no simulator counts$} $output] \
