@@ -1416,6 +1416,91 @@ column_read and weak_read were not run for this table because of their
 run times (Table 15). Nor was sa_offset, since signoff sim takes no single
 mismatch sample, and the stand-in tests cover the counts of its session.
 
+7.6 CI run on a slower machine
+------------------------------
+
+The CI run of commit 29134d8 (fresh clone, HOME empty, 2026-12-24), with
+the dummy row of note 8.2 and the counts of note 7.5, took 94.2 minutes on
+8 cores and 644 CPU minutes, tests included. That is twice the 48.2
+minutes of commit 4f128ec, while sa_offset, sa_read and read_noise ran the
+same circuits. The machine differs, and a single read of the short bench
+took 8.6 s for 2838 Newton iterations alongside that run. Table 18 gives
+the benches' run times, from the first and last file of each run folder,
+and their counts, which are the same for a commit on any machine.
+
+.. list-table:: Table 18. Bench run times and counts in the CI run of commit 29134d8
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Each (s)
+     - Sum (s)
+     - newton_iterations
+     - accepted_points
+   * - sa_offset
+     - 200
+     - 73 to 201, mean 102
+     - 20404
+     - 9049038
+     - 1737066
+   * - column_read
+     - 5
+     - 2094 to 2369
+     - 10980
+     - 1557173
+     - 349893
+   * - sa_read
+     - 5
+     - 418 to 878
+     - 3126
+     - 1531982
+     - 383889
+   * - power_up
+     - 5
+     - 395 to 418
+     - 2047
+     - 287661
+     - 64987
+   * - wl_decoder
+     - 5
+     - 81 to 114
+     - 473
+     - 156969
+     - 45402
+   * - weak_read
+     - 1
+     - 469
+     - 469
+     - 74696
+     - 20062
+   * - trim_transfer
+     - 5
+     - 64 to 95
+     - 369
+     - 185512
+     - 55022
+   * - read_noise
+     - 5
+     - 23 to 28
+     - 126
+     - 49516
+     - 9191
+
+The sum is about 38,000 s, 633 core-minutes, and the planted fault took
+92 s more. An sa_offset sample made 12 reads on average and 45,245 Newton
+iterations. column_read made 293,000 to 336,000 iterations a corner,
+ss_cold the most. The run is over the binding limit of 80 minutes on 8
+cores, and the pending row ci_cpu_time carries it with column_read_time
+and sa_offset_time. These counts are the reference for the cut of the two
+largest benches, sa_offset and column_read, that must come before the
+layout keys go in.
+
+A scratch run of one sa_offset read at tt from a sample of this CI run
+put the operating point at 184 of the read's 2838 iterations, about 7 %.
+Direct Newton from the previous read's state would save at most that
+share, so the cut must come from the transient's time points, of which
+the supply square wave's 1 ns edges take the most.
+
 8 Word line
 ===========
 

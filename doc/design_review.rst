@@ -240,7 +240,9 @@ Table 1 lists the findings in the order in which they were raised.
      - Bisection to 0.1 nA and gmin stepping from the start of every
        operating point are in. The CI run of commit 4f128ec still took 324
        CPU minutes, sa_offset 50 s a run on average and column_read under
-       20 minutes a corner (design notes, 7.4).
+       20 minutes a corner (design notes, 7.4), and the CI run of commit
+       29134d8 on a slower machine 644 CPU minutes, 102 s and 35 to 40
+       minutes (design notes, 7.6).
      - Open. The CI log's run times; ci_cpu_time, sa_offset_time and
        column_read_time stay in signoff/pending with these figures.
    * - DR27
@@ -397,8 +399,9 @@ Table 1 lists the findings in the order in which they were raised.
      - The binding budget is the whole CI within 80 minutes on 8 cores.
        The aim of 30 minutes and the 210 core-minutes stay in
        signoff/pending with their figures.
-     - Each closing note's wall time and bench-time sum; ci_cpu_time in
-       signoff/pending.
+     - Open. The CI run of commit 29134d8 took 94.2 minutes on 8 cores
+       (design notes, 7.6), and ci_cpu_time in signoff/pending carries it
+       with each closing note's wall time and bench-time sum.
    * - DR48
      - moderate
      - On a tester the first read after a trim step still sees the old
@@ -440,7 +443,10 @@ Table 1 lists the findings in the order in which they were raised.
      - Every bench prints its simulator's Newton iterations and accepted
        time points, and the two largest benches are cut by 30 % in
        iterations before the layout keys go in.
-     - Open, with the drawing.
+     - Every bench prints newton_iterations and accepted_points, and the
+       stand-in tests check them against ngspice's own rusage (design
+       notes, 7.5). The CI run of commit 29134d8 gives the reference
+       counts (design notes, 7.6). The cut is open, with the drawing.
 
 2 Recorded runs
 ===============

@@ -28,7 +28,7 @@ VPUF  +--------v---------+  BL   | VL/VR race, |  trim      |
 
 ## 2 Results
 
-The table below holds the figures of the sign-off run of 2026-12-23 on the column with the repairs of the review, the series word-line pull-up and the local bias of the detector sink (`make check` in a fresh clone of commit 4f128ec, schematic, all five corners, 40 mismatch samples a corner for the offset rows). Every figure comes from the schematic, because the sense amplifier and the trim DAC are not drawn yet. The specification binds the read rows to extracted transistors, so signoff/pending keeps both drawn blocks open until their extractions are read.
+The table below holds the figures of the sign-off run of 2026-12-24 on the column with the repairs of the review, the series word-line pull-up, the local bias of the detector sink and the dummy row opened in every sense phase (`make check` in a fresh clone of commit 29134d8, schematic, all five corners, 40 mismatch samples a corner for the offset rows). Every figure comes from the schematic, because the sense amplifier and the trim DAC are not drawn yet. The specification binds the read rows to extracted transistors, so signoff/pending keeps both drawn blocks open until their extractions are read.
 
 | Row | Limit | Figure | Corner | Status |
 |-----|-------|--------|--------|--------|
@@ -37,7 +37,7 @@ The table below holds the figures of the sign-off run of 2026-12-23 on the colum
 | start_up | 0 wrong warm-up or weak reads from power-up | 0 at every corner | all five | met, schematic |
 | oxide_bias | at least 0.6 V | 0.773 V | ss_cold | met, schematic |
 | read_time | at most 2000 ns | 499.5 ns | ss_cold | met, schematic |
-| read_energy | at most 0.6 pJ | 0.537 pJ | tt | met, schematic |
+| read_energy | at most 0.6 pJ | 0.547 pJ | tt | met, schematic |
 | offset_pretrim | sigma at most 1.0 nA | 0.582 nA at worst | ss_cold | met, schematic |
 | offset_residual | within 1.5 nA at 3 sigma | -1.116 to 1.326 nA at worst | sf_hot | met, schematic |
 | model_read_time | within 15 % | | tt | model not built |
@@ -45,15 +45,15 @@ The table below holds the figures of the sign-off run of 2026-12-23 on the colum
 | weak_2na_hot (stretch) | 0 bits wrong | 0 | ss_cold, 70 C | met, schematic |
 | noise_margin (stretch) | at least 6 sigma | 24.0 sigma at ff_hot | all five | met, estimate from .noise |
 
-Each column read takes the corner's worst supply phase from sa_read, and the column runs in segments. Its weak reads took 203.6 / 203.7 ns (BL / BLB) at tt, 499.4 / 499.5 at ss_cold, 89.1 / 89.1 at ff_hot, 280.9 / 281.1 at sf_hot and 322.7 / 324.2 at fs_cold, and in each of them DONE rose 0.17 to 0.46 ns after DOUT crossed VDD/2. The segments needed 6, 8, 0, 2 and 5 reruns in that order. From power-up every warm-up read raised DONE at every corner, the first DONE came 0.50 to 0.72 us after the supply ramp began, and the lines started the first weak read at most 0.079 mV from rest (ss_cold), against 0.7 mV.
+Each column read takes the corner's worst supply phase from sa_read, and the column runs in segments. Its weak reads took 203.7 / 203.7 ns (BL / BLB) at tt, 499.4 / 499.5 at ss_cold, 89.1 / 89.1 at ff_hot, 280.6 / 280.9 at sf_hot and 323.0 / 323.7 at fs_cold. The segments needed 6, 9, 0, 1 and 7 reruns in that order. From power-up every warm-up read raised DONE at every corner, the first DONE came 0.50 to 0.72 us after the supply ramp began, and the lines started the first weak read at most 0.081 mV from rest (ss_cold), against 0.7 mV.
 
-The project adds rows of its own. On the short bench at the worst of eight supply phases, the zero-difference race (sa_read.t0_ns) lasts 939 ns at tt and 1615 ns at ss_cold, its worst corner, against 2000 ns, DONE rises 0.123 to 0.319 ns after DOUT has settled, and DOUT never crosses VDD/2 again (sa_done_after_dout and sa_dout_crossings). VBN stands at most 0.0154 mV from its operating point as the second of two back-to-back reads starts, against 0.35 mV (sa_vbn_recovery; the first cut's sink gave 2.0 mV at tt). No unbroken oxide of the short bench rises above the top of the supply square wave, with 0.0153 V to spare at ff_hot (sa_oxide_headroom). The smallest trim step as the latch sees it (trim_transfer) is 0.468 nA at fs_cold, and no step is negative. The decoder selects every row with no wrong output; its word lines fall in at most 0.345 ns and rise in at most 9.25 ns, at ss_cold, against 10 ns.
+The project adds rows of its own. On the short bench at the worst of eight supply phases, the zero-difference race (sa_read.t0_ns) lasts 939 ns at tt and 1615 ns at ss_cold, its worst corner, against 2000 ns, DONE rises 0.123 to 0.319 ns after DOUT has settled, and DOUT never crosses VDD/2 again (sa_done_after_dout and sa_dout_crossings). VBN stands at most 0.0154 mV from its operating point as the second of two back-to-back reads starts, against 0.35 mV (sa_vbn_recovery; the first cut's sink gave 2.0 mV at tt). No unbroken oxide of the short bench rises above the top of the supply square wave, with 0.0153 V to spare at ff_hot (sa_oxide_headroom), and no oxide of the column does, with 0.0230 V to spare at ff_hot (oxide_headroom). The smallest trim step as the latch sees it (trim_transfer) is 0.468 nA at fs_cold, and no step is negative. The decoder selects every row with no wrong output and opens the dummy row in every cycle; its word lines fall in at most 0.345 ns and rise in at most 9.23 ns, at ss_cold, against 10 ns.
 
-In that run the dummy cell's floating gate node followed BLB up during the read of a 200 nA cell on BLB, and at ff_hot its unbroken oxide on BL saw 1.365 V, 0.0147 V past the 1.35 V top of the square wave (oxide_headroom). The decoder now opens the dummy row in every sense phase, so its gate node is held at VPUF while a strong cell moves its line. column_read then gave an oxide headroom of 0.0230 V at ff_hot and 0.0796 V at tt, and a read energy of 0.547 pJ at tt (signoff sim, schematic, 2026-12-24; design notes, 8.2).
+In the CI run of commit 4f128ec the dummy cell's floating gate node followed BLB up during the read of a 200 nA cell on BLB, and at ff_hot its unbroken oxide on BL saw 1.365 V, 0.0147 V past the 1.35 V top of the square wave. The decoder now opens the dummy row in every sense phase, so its gate node is held at VPUF while a strong cell moves its line (design notes, 8.2). The largest oxide bias of the column at ff_hot is now the dummy's own word-line kick as its row closes.
 
-The read energy at tt splits into 0.180 pJ of bias and 0.357 pJ of switching. By pin it is 0.447 pJ into VDD, 0.030 pJ into VPUF and 0.060 pJ into the IREF source. The local sink bias and the series word-line pull-up raised it from 0.475 pJ (design notes, 1.5 and 8.1).
+The read energy at tt splits into 0.180 pJ of bias and 0.367 pJ of switching. By pin it is 0.457 pJ into VDD, 0.030 pJ into VPUF and 0.060 pJ into the IREF source. The local sink bias and the series word-line pull-up raised it from 0.475 pJ, and the dummy line's switching from 0.537 pJ (design notes, 1.5, 8.1 and 8.2).
 
-That CI run took 48.2 minutes on 8 cores and 324 CPU minutes, tests included; the benches' runs added up to about 318 core-minutes, against the plan's 210 core-minutes and its aim of 30 minutes.
+That CI run took 94.2 minutes on 8 cores and 644 CPU minutes, tests included, and the benches' runs added up to about 633 core-minutes. This is over the binding limit of 80 minutes on 8 cores, and signoff/pending carries it. The same benches took 48.2 minutes in the CI run of commit 4f128ec on another machine, and the Newton iteration counts that each bench now prints are the measure that carries from one machine to the next (design notes, 7.5 and 7.6).
 
 ## 3 Verification
 
